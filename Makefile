@@ -1,13 +1,25 @@
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LEAVES := $(CELLS:%=build/leaves/%.spice)
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
+LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
+CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
+CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists typical unit signoff test clean
+.PHONY: all netlists leaves layout typical unit kit-rules signoff test trim-corners crossings clean
 
-all: netlists
+all: netlists leaves layout
 
 netlists: $(NETLISTS)
+
+leaves: $(LEAVES)
+
+layout: $(LAYOUTS)
 
 # xschem can exit 0 without writing a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -15,16 +27,48 @@ build/xschem/%.spice: xschem/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(@D) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-typical: netlists
+# each leaf as a real subcircuit, for decks whose configuration does not list it
+build/leaves/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(@D) $<
+	@grep -q '^\.subckt $*' $@ || { echo "xschem wrote no subcircuit for $<"; exit 1; }
+
+build/layout/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }
+	python3 layout/finish_gds.py $@
+
+typical: netlists leaves
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)
 
 unit:
 	python3 -m pytest -q tests
 
-signoff: netlists
-	signoff run signoff/bedsha.toml
+kit-rules: layout
+	python3 -m bedsha.kit_rules $(LAYOUTS)
 
-test: unit signoff
+signoff: netlists leaves layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+test: unit kit-rules signoff
+
+# outside CI: the production trim on the nominal part at every locked corner
+trim-corners: netlists leaves layout
+	@mkdir -p build/records
+	for corner in $(LOCKED_CORNERS); do signoff sim signoff/bedsha.toml trim --corner $$corner || exit 1; done \
+		2>&1 | tee build/records/trim_corners.txt
+	cp build/records/trim_corners.txt doc/trim_corners.txt
+
+# outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives; the record
+# keeps every line that signoff printed, misses too
+crossings: netlists leaves layout
+	@mkdir -p build/records
+	{ echo "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
+	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+	    signoff sim signoff/crossings/bedsha.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+	  done; done; } | tee build/records/crossings.txt
+	cp build/records/crossings.txt doc/crossings.txt
 
 clean:
 	rm -rf build

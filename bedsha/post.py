@@ -45,9 +45,10 @@ def loop_figures(folder, prefix):
     other, current_ratio = read_complex(folder / f"{prefix}_ti.txt")
     if len(other) != len(frequencies) or not np.allclose(other, frequencies):
         raise MeasurementError("the voltage and current injection sweeps have different frequencies")
-    crossing, margin, low = loop.margins(frequencies, loop.combined(voltage_ratio, current_ratio))
+    found = loop.margins(frequencies, loop.combined(voltage_ratio, current_ratio))
     part = "" if prefix == "hold" else f"_{prefix}"
-    return {f"pm{part}_deg": margin, f"ugb{part}_mhz": crossing / 1e6, f"gain{part}_db": low}
+    return {f"pm{part}_deg": found.phase_margin, f"ugb{part}_mhz": found.ugb / 1e6, f"gain{part}_db": found.low_gain_db,
+            f"gain_margin{part}_db": found.gain_margin_db, f"phase_crossover{part}_mhz": found.phase_crossover / 1e6}
 
 
 def main(argv=None):

@@ -1,9 +1,10 @@
 """Production offset trim: shorted inputs, offset at two codes, code from the measured step, verified at 27 C,
-then the same code read at -40 and 125 C.
+then the same code read at -40 and 125 C (skipped with --room-only).
 
 Run as a sign-off command bench: python3 -m bedsha.trim (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR).
 """
 
+import argparse
 import dataclasses
 import math
 import os
@@ -28,21 +29,21 @@ class Result:
     code: int
     pretrim: float
     room: float
-    cold: float
-    hot: float
     step_room: float
-    step_cold: float
-    step_hot: float
     transients: int
+    cold: float | None = None
+    hot: float | None = None
+    step_cold: float | None = None
+    step_hot: float | None = None
 
     def figures(self):
-        """The figures printed for sign-off, offsets as magnitudes in mV."""
-        return {
-            "pretrim_offset_mv": 1e3 * abs(self.pretrim), "offset_room_mv": 1e3 * abs(self.room),
-            "offset_cold_mv": 1e3 * abs(self.cold), "offset_hot_mv": 1e3 * abs(self.hot),
-            "trim_code": self.code, "step_room_mv": 1e3 * self.step_room, "step_cold_mv": 1e3 * self.step_cold,
-            "step_hot_mv": 1e3 * self.step_hot, "transients": self.transients,
-        }
+        """The figures printed for sign-off, offsets as magnitudes in mV; cold and hot only where they were read."""
+        figures = {"pretrim_offset_mv": 1e3 * abs(self.pretrim), "offset_room_mv": 1e3 * abs(self.room),
+                   "trim_code": self.code, "step_room_mv": 1e3 * self.step_room}
+        if self.cold is not None:
+            figures |= {"offset_cold_mv": 1e3 * abs(self.cold), "offset_hot_mv": 1e3 * abs(self.hot),
+                        "step_cold_mv": 1e3 * self.step_cold, "step_hot_mv": 1e3 * self.step_hot}
+        return figures | {"transients": self.transients}
 
 
 def step_between(first, second):
@@ -66,7 +67,7 @@ def other_code(code):
     return code + 8 if code + 8 <= HIGHEST else code - 8
 
 
-def trim(measure):
+def trim(measure, room_only=False):
     """measure(temperature, first_code, second_code) -> (offset at first, offset at second), in volts."""
     transients = 0
 
@@ -92,11 +93,13 @@ def trim(measure):
             if abs(other) < abs(room):
                 code, room = neighbour, other
 
+    if room_only:
+        return Result(code, pretrim, room, step_room, transients)
     second = other_code(code)
     cold, cold_other = read(COLD, code, second)
     hot, hot_other = read(HOT, code, second)
-    return Result(code, pretrim, room, cold, hot, step_room, step_between((code, cold), (second, cold_other)),
-                  step_between((code, hot), (second, hot_other)), transients)
+    return Result(code, pretrim, room, step_room, transients, cold, hot, step_between((code, cold), (second, cold_other)),
+                  step_between((code, hot), (second, hot_other)))
 
 
 _OFFSET = re.compile(r"^\s*(offset_first|offset_second)\s*=\s*(\S+)", re.M)
@@ -121,14 +124,24 @@ def bits(code):
     return [(code >> place) & 1 for place in range(5)]
 
 
-def deck(header, netlist, benches, temperature, first, second):
+def unlisted_leaves(netlist, leaves):
+    """The leaf netlists in the folder leaves whose subcircuit the sign-off netlist does not define."""
+    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+    found = sorted(Path(leaves).glob("*.spice"))
+    if not found:
+        raise TrimError(f"{leaves} holds no leaf netlists; make leaves writes them")
+    return [path for path in found if path.stem.lower() not in {name.lower() for name in defined}]
+
+
+def deck(header, netlist, benches, temperature, first, second, leaves=()):
     """Three periods with both inputs on one 0.6 V source: first code read in the second hold phase, second code in the third."""
+    includes = "".join(f".include {path}\n" for path in leaves)
     trims = "\n".join(f"vt{place} t{place}_ideal 0 pwl(0 {{vdd * {a}}} 99.5n {{vdd * {a}}} 99.6n {{vdd * {b}}})"
                       for place, (a, b) in enumerate(zip(bits(first), bits(second))))
     return f"""bedsha production trim, codes {first} and {second} at {temperature:g} C
 .include {header}
 .include {netlist}
-.include {benches}/../spice/bedsha.spice
+{includes}.include {benches}/../spice/bedsha.spice
 .include {benches}/macro_fixture.inc
 .include {benches}/clocks.inc
 .temp {temperature:g}
@@ -153,18 +166,19 @@ rinn in_ideal vinn 100
 class Ngspice:
     """Runs each trim transient as its own ngspice process on the sign-off header and netlist."""
 
-    def __init__(self, header, netlist, benches, folder):
+    def __init__(self, header, netlist, benches, folder, leaves):
         self.header, self.netlist, self.benches, self.folder = Path(header), Path(netlist), Path(benches).resolve(), Path(folder)
         for path in (self.header, self.netlist, self.benches / "macro_fixture.inc", self.benches / "../spice/bedsha.spice"):
             if not path.is_file():
                 raise TrimError(f"{path} does not exist")
+        self.leaves = [path.resolve() for path in unlisted_leaves(self.netlist, leaves)]
         self.count = 0
 
     def __call__(self, temperature, first, second):
         self.count += 1
         name = f"trim{self.count}_{temperature:g}C_{first}_{second}".replace("-", "m")
         path = self.folder / f"{name}.sp"
-        path.write_text(deck(self.header, self.netlist, self.benches, temperature, first, second))
+        path.write_text(deck(self.header, self.netlist, self.benches, temperature, first, second, self.leaves))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=1800)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
@@ -172,13 +186,16 @@ class Ngspice:
         return read_offsets(done.stdout + done.stderr)
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m bedsha.trim")
+    parser.add_argument("--room-only", action="store_true", help="trim and verify at 27 C, skip the -40 and 125 C reads")
+    args = parser.parse_args(argv)
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells")
-        result = trim(Ngspice(header, netlist, Path("benches"), folder))
+        result = trim(Ngspice(header, netlist, Path("benches"), folder, Path("build/leaves")), args.room_only)
     except (TrimError, subprocess.TimeoutExpired) as error:
         print(f"bedsha.trim: {error}", file=sys.stderr)
         return 1

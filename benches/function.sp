@@ -2,6 +2,7 @@ bedsha function: 8-step staircase including both full-scale levels
 
 .param code=16
 .include ../spice/bedsha.spice
+.include leaves.inc
 .include macro_fixture.inc
 .include trim_code.inc
 .include clocks.inc

@@ -11,7 +11,8 @@ let dc_out_cm_v = (v(voutp) + v(voutn)) / 2
 let dc_x_v = v(x)
 let dc_gate_s3_v = v(gs3p)
 let dc_y_v = v(y)
-print dc_out_diff_mv dc_out_cm_v dc_x_v dc_y_v dc_gate_s3_v
+let dc_cm_error_mv = 1e3 * abs(dc_out_cm_v - 0.6)
+print dc_out_diff_mv dc_out_cm_v dc_cm_error_mv dc_x_v dc_y_v dc_gate_s3_v
 
 alter @vinj_p[acmag] = 0.5
 alter @vinj_n[acmag] = -0.5

@@ -2,6 +2,7 @@ bedsha power: supply power at 20 MS/s with a full-scale 2.1875 MHz sine
 
 .param code=16 fin=2.1875meg
 .include ../spice/bedsha.spice
+.include leaves.inc
 .include macro_fixture.inc
 .include trim_code.inc
 .include clocks.inc

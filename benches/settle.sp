@@ -1,7 +1,8 @@
 bedsha settle: -FS to +FS step, held output 22 ns into the hold phase against its final value
 
-.param code=16
+.param code=16 previous=-0.25
 .include ../spice/bedsha.spice
+.include leaves.inc
 .include macro_fixture.inc
 .include trim_code.inc
 vsup vdd 0 {vdd}
@@ -13,9 +14,9 @@ vphi1 phi1_ideal 0 pwl(0 {vdd} 23.95n {vdd} 24.05n 0 49.95n 0 50.05n {vdd} 73.95
 vphi2 phi2_ideal 0 pwl(0 0 24.95n 0 25.05n {vdd} 48.95n {vdd} 49.05n 0 74.95n 0 75.05n {vdd} 98.95n {vdd} 99.05n 0
 + 124.95n 0 125.05n {vdd})
 
-* -FS through the second sample, +FS from the middle of the second hold
-vinp_source inp_ideal 0 pwl(0 0.35 87n 0.35 87.1n 0.85)
-vinn_source inn_ideal 0 pwl(0 0.85 87n 0.85 87.1n 0.35)
+* the previous level (-FS unless altered) through the second sample, +FS from the middle of the second hold
+vinp_source inp_ideal 0 pwl(0 {0.6 + previous} 87n {0.6 + previous} 87.1n 0.85)
+vinn_source inn_ideal 0 pwl(0 {0.6 - previous} 87n {0.6 - previous} 87.1n 0.35)
 rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 

@@ -2,6 +2,7 @@ bedsha sfdr: 2.1875 MHz full-scale sine, 7 cycles in 64 samples at 20 MS/s
 
 .param code=16 fin=2.1875meg
 .include ../spice/bedsha.spice
+.include leaves.inc
 .include macro_fixture.inc
 .include trim_code.inc
 .include clocks.inc
@@ -17,18 +18,25 @@ rinn inn_ideal vinn 100
 * operating point then needs more iterations than the default
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=2000 itl6=2000
 .save v(voutp) v(voutn)
-.tran 20p 3.4u 0 20p
+.tran 100p 3.4u 0 100p
 
 .control
 run
-let vout = v(voutp) - v(voutn)
-echo "index vout" > samples.txt
+let vdiff = v(voutp) - v(voutn)
+let index = vector(64)
+let vout = vector(64)
 let k = 0
 while k < 64
   let held = 247n + 50n * k
-  meas tran vout_held find vout at=$&held
-  echo "$&k $&vout_held" >> samples.txt
+  meas tran vout_held find vdiff at=$&held
+  let vout[k] = vout_held
   let k = k + 1
 end
+
+* wrdata keeps nine digits, where echo keeps six (1 uV, about the third harmonic at typical)
+set wr_vecnames
+set wr_singlescale
+setscale vout index
+wrdata samples.txt vout
 .endc
 .end

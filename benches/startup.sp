@@ -2,6 +2,7 @@ bedsha startup: 1 us supply ramp, reference current and output common mode 2 us 
 
 .param code=16
 .include ../spice/bedsha.spice
+.include leaves.inc
 .include macro_fixture.inc
 .include trim_code.inc
 .include clocks.inc

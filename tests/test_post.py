@@ -52,12 +52,15 @@ def test_settle_figures(tmp_path, capsys):
 def test_loop_figures(tmp_path, capsys):
     frequencies = np.logspace(3, 10, 351)
     s = 2j * math.pi * frequencies
-    gain = 1e4 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 3e8)))
+    gain = 1e4 / ((1 + s / (2 * math.pi * 1e4)) * (1 + s / (2 * math.pi * 3e8)) ** 2)
     for name, values in (("hold_tv", gain), ("hold_ti", np.full_like(gain, 1e12))):
         (tmp_path / f"{name}.txt").write_text("".join(f"{f:.9e} {v.real:.12e} {v.imag:.12e}\n" for f, v in zip(frequencies, values)))
     assert post.main(["--dir", str(tmp_path), "loop", "--prefix", "hold"]) == 0
     printed = capsys.readouterr().out
-    assert "pm_deg = 7" in printed and "ugb_mhz = " in printed
+    figures = dict(line.split(" = ") for line in printed.splitlines())
+    assert float(figures["gain_margin_db"]) == pytest.approx(20 * math.log10(2 * 3e8 / 1e8), abs=0.1)
+    assert float(figures["phase_crossover_mhz"]) == pytest.approx(300, rel=0.01)
+    assert 50 < float(figures["pm_deg"]) < 60 and float(figures["ugb_mhz"]) == pytest.approx(89, rel=0.05)
 
 
 def test_loop_without_current_run_fails(tmp_path, capsys):

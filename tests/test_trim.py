@@ -122,3 +122,31 @@ def test_deck_switches_codes_between_the_reads(tmp_path):
     assert ".temp -40" in text
     assert "vt4 t4_ideal 0 pwl(0 {vdd * 1} 99.5n {vdd * 1} 99.6n {vdd * 0})" in text
     assert "vt0 t0_ideal 0 pwl(0 {vdd * 0} 99.5n {vdd * 0} 99.6n {vdd * 1})" in text
+
+
+def test_room_only_reads_27_c_alone():
+    part = Part(3.3e-3, drift=0.08)
+    figures = trim.trim(part, room_only=True).figures()
+    assert {run[0] for run in part.runs} == {27}
+    assert "offset_hot_mv" not in figures and "offset_cold_mv" not in figures
+    assert figures["offset_room_mv"] == pytest.approx(1e3 * abs(part.at(27, figures["trim_code"])))
+
+
+def test_leaves_that_the_netlist_lists_are_not_included_twice(tmp_path):
+    leaves = tmp_path / "leaves"
+    leaves.mkdir()
+    for name in ("bedsha_opamp", "bedsha_trimdac", "bedsha_bias"):
+        (leaves / f"{name}.spice").write_text(f".subckt {name} a b\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* cells\n.SUBCKT bedsha_trimdac a b\n.ends\n.subckt sg13g2_inv_1 Y A VDD VSS\n.ends\n")
+    included = [path.stem for path in trim.unlisted_leaves(netlist, leaves)]
+    assert included == ["bedsha_bias", "bedsha_opamp"]
+    text = trim.deck(tmp_path / "h", netlist, tmp_path / "benches", 27, 16, 24, trim.unlisted_leaves(netlist, leaves))
+    assert text.count(".include") == 7 and "bedsha_trimdac.spice" not in text
+
+
+def test_missing_leaf_folder_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt bedsha_trimdac a b\n.ends\n")
+    with pytest.raises(TrimError, match="no leaf netlists"):
+        trim.unlisted_leaves(netlist, tmp_path / "absent")
