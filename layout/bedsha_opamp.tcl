@@ -21,20 +21,20 @@ set devices {
     Mb19  20   1    4  b19s      ibias     vss    vss
     Mb20  20   4    4  vbr       vbr       vdd    vdd
     Mb13  40   4    8  vx        vbr       vdd    vdd
-    M0    210  1    42 tailc     ibias     vss    vss
-    M0c   210  0.5  42 tail      vtc       tailc  vss
+    M0    200  1    40 tailc     ibias     vss    vss
+    M0c   200  0.5  40 tail      vtc       tailc  vss
     M1    40   0.5  8  fold_p    inp       tail   vss
     M2    40   0.5  8  fold_n    inn       tail   vss
     Md1   4    0.5  1  fold_p    vcmo      tail   vss
     Md2   4    0.5  1  fold_n    vcmo      tail   vss
-    M5    155  0.5  31 fold_p    cmfb1_in  vdd    vdd
-    M6    155  0.5  31 fold_n    cmfb1_in  vdd    vdd
+    M5    90   0.5  18 fold_p    cmfb1_in  vdd    vdd
+    M6    90   0.5  18 fold_n    cmfb1_in  vdd    vdd
     M3    200  0.5  40 o1p       vbcp      fold_p vdd
     M4    200  0.5  40 o1n       vbcp      fold_n vdd
     M7    200  0.5  40 o1p       vbcn      sp     vss
     M8    200  0.5  40 o1n       vbcn      sn     vss
-    M9    260  1    52 sp        ibias     vss    vss
-    M10   260  1    52 sn        ibias     vss    vss
+    M9    120  1    24 sp        ibias     vss    vss
+    M10   120  1    24 sn        ibias     vss    vss
     Mc1   1    2    1  vdd       vdd       fold_p vss
     Mc2   1    2    1  vdd       vdd       fold_n vss
     Mr1   10   0.13 2  o1p       p1rb      rmid   rmid

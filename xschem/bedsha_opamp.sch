@@ -360,20 +360,20 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 500 210 0 0 {name=Mb15 l=0.5u w=3u ng=1 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Mb16 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=Mb17 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 210 0 0 {name=Mb18 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 490 0 0 {name=M0 l=1u w=210u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1990 350 0 0 {name=M0c l=0.5u w=210u ng=42 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 490 0 0 {name=M0 l=1u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1990 350 0 0 {name=M0c l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1890 210 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 210 0 1 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1010 0 1 {name=Md1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1010 0 0 {name=Md2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1670 70 0 0 {name=M5 l=0.5u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 70 0 1 {name=M6 l=0.5u w=155u ng=31 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1670 70 0 0 {name=M5 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 70 0 1 {name=M6 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1670 210 0 0 {name=M3 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2350 210 0 1 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1670 350 0 0 {name=M7 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 350 0 1 {name=M8 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1670 490 0 0 {name=M9 l=1u w=260u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 490 0 1 {name=M10 l=1u w=260u ng=52 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1670 490 0 0 {name=M9 l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 490 0 1 {name=M10 l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 870 0 1 {name=Mc1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 870 0 0 {name=Mc2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1010 0 1 {name=Mr1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -492,10 +492,10 @@ C {lab_pin.sym} 1970 350 0 0 {name=l58 lab=vtc}
 C {lab_pin.sym} 1970 490 0 0 {name=l59 lab=ibias}
 T {l 0.5u for a fast cmfb1 pole} 1700 108 0 0 0.15 0.15 {}
 T {wide for gm, gain margin} 1700 388 0 0 0.15 0.15 {}
-T {13x ibias, gm7 sets the gain margin} 1700 528 0 0 0.15 0.15 {}
+T {6x ibias} 1700 528 0 0 0.15 0.15 {}
 T {20 um2, contract with the trim dac} 1920 248 0 0 0.15 0.15 {}
 T {tail cascode, isolates x from fold cm} 2020 388 0 0 0.15 0.15 {}
-T {10.5x ibias} 2020 528 0 0 0.15 0.15 {}
+T {10x ibias} 2020 528 0 0 0.15 0.15 {}
 P 4 5 1500 -60 2470 -60 2470 590 1500 590 1500 -60 {dash=5}
 T {folding sources, cascodes and sinks} 1510 -50 0 0 0.4 0.4 {}
 P 4 5 1820 160 2200 160 2200 545 1820 545 1820 160 {dash=5}
@@ -566,7 +566,7 @@ T {l 4u, cmfb1 reference current} 1730 1048 0 0 0.15 0.15 {}
 T {deep triode cm sense} 1730 1468 0 0 0.15 0.15 {}
 T {triode, w15 + w16} 1970 1468 0 0 0.15 0.15 {}
 T {holds vds17 equal to vds18} 1970 1188 0 0 0.15 0.15 {}
-T {low-voltage cascode, source ratio 10} 1970 1048 0 0 0.15 0.15 {}
+T {low-voltage cascode, source ratio 6} 1970 1048 0 0 0.15 0.15 {}
 P 4 5 1270 740 2120 740 2120 1530 1270 1530 1270 740 {dash=5}
 T {first-stage cmfb, deep triode} 1280 750 0 0 0.4 0.4 {}
 C {lab_pin.sym} 2370 800 0 0 {name=l111 lab=vdd}
