@@ -126,11 +126,11 @@ def bits(code):
 
 def unlisted_leaves(netlist, leaves):
     """The leaf netlists in the folder leaves whose subcircuit the sign-off netlist does not define."""
-    defined = set(re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text()))
+    defined = {name.lower() for name in re.findall(r"(?im)^\s*\.subckt\s+(\S+)", Path(netlist).read_text())}
     found = sorted(Path(leaves).glob("*.spice"))
     if not found:
         raise TrimError(f"{leaves} holds no leaf netlists; make leaves writes them")
-    return [path for path in found if path.stem.lower() not in {name.lower() for name in defined}]
+    return [path for path in found if path.stem.lower() not in defined]
 
 
 def deck(header, netlist, benches, temperature, first, second, leaves=()):
