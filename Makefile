@@ -5,21 +5,24 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LEAVES := $(CELLS:%=build/leaves/%.spice)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+MERGED := $(DRAWN:%=build/merged/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
 LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
 CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
 CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists leaves layout typical unit kit-rules signoff test trim-corners crossings clean
+.PHONY: all netlists leaves layout merged typical unit kit-rules signoff test trim-corners crossings clean
 
-all: netlists leaves layout
+all: netlists leaves layout merged
 
 netlists: $(NETLISTS)
 
 leaves: $(LEAVES)
 
 layout: $(LAYOUTS)
+
+merged: $(MERGED)
 
 # xschem can exit 0 without writing a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch
@@ -39,7 +42,13 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }
 	python3 layout/finish_gds.py $@
 
-typical: netlists leaves
+# Magic's extraction of a drawn leaf, each multi-finger device put back as one device as in its schematic: the
+# netlist that the macro's benches and the trim DAC's configuration simulate
+build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/extract/leaves.toml bedsha/merge_fingers.py
+	signoff extract signoff/extract/leaves.toml $*
+	python3 -m bedsha.merge_fingers build/extracted/$*.spice $@
+
+typical: netlists leaves merged
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)
 
 unit:
@@ -48,13 +57,17 @@ unit:
 kit-rules: layout
 	python3 -m bedsha.kit_rules $(LAYOUTS)
 
-signoff: netlists leaves layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+# the configurations run side by side and share the cores; each one's output is printed when it ends
+signoff: netlists leaves layout merged
+	@$(MAKE) --no-print-directory -k -j $(words $(CONFIGS)) --output-sync=target $(CONFIGS:signoff/%.toml=signoff-%)
+
+signoff-%:
+	signoff run signoff/$*.toml
 
 test: unit kit-rules signoff
 
 # outside CI: the production trim on the nominal part at every locked corner
-trim-corners: netlists leaves layout
+trim-corners: netlists leaves layout merged
 	@mkdir -p build/records
 	for corner in $(LOCKED_CORNERS); do signoff sim signoff/bedsha.toml trim --corner $$corner || exit 1; done \
 		2>&1 | tee build/records/trim_corners.txt
@@ -62,7 +75,7 @@ trim-corners: netlists leaves layout
 
 # outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives; the record
 # keeps every line that signoff printed, misses too
-crossings: netlists leaves layout
+crossings: netlists leaves layout merged
 	@mkdir -p build/records
 	{ echo "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
 	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \

@@ -51,11 +51,31 @@ def loop_figures(folder, prefix):
             f"gain_margin{part}_db": found.gain_margin_db, f"phase_crossover{part}_mhz": found.phase_crossover / 1e6}
 
 
+def leaves(cells):
+    """The leaves of a run's cell file, split into those that run extracted and those that run as schematics."""
+    try:
+        lines = Path(cells).read_text().splitlines()
+    except OSError as error:
+        raise MeasurementError(f"no cell file: {error}") from error
+    extracted = {line[2:].split(",")[0] for line in lines if line.startswith("* ") and ", extracted by" in line}
+    names = [line.split()[1] for line in lines if line.lower().startswith(".subckt ")]
+    if not names:
+        raise MeasurementError(f"no subcircuit in {cells}")
+    return sorted({n for n in names if n in extracted}), sorted({n for n in names if n not in extracted})
+
+
+def leaves_line(folder):
+    cells = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+    extracted, schematic = leaves(cells)
+    return f"leaves extracted: {' '.join(extracted) or 'none'}; as schematics: {' '.join(schematic) or 'none'}"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bedsha.post")
     parser.add_argument("--dir", help="run folder (default: $SIGNOFF_DIR)")
     sub = parser.add_subparsers(dest="kind", required=True)
     sub.add_parser("held")
+    sub.add_parser("leaves")
     one = sub.add_parser("spectrum")
     one.add_argument("--cycles", type=int, required=True)
     one = sub.add_parser("settle")
@@ -66,7 +86,10 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = _folder(args.dir)
-        if args.kind == "held":
+        line = leaves_line(folder)
+        if args.kind == "leaves":
+            figures = {}
+        elif args.kind == "held":
             figures = held_figures(folder)
         elif args.kind == "spectrum":
             figures = spectrum_figures(folder, args.cycles)
@@ -79,6 +102,7 @@ def main(argv=None):
     except MeasurementError as error:
         print(f"bedsha.post: {error}", file=sys.stderr)
         return 1
+    print(line)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -44,8 +44,6 @@ xwire_lp lp 0 cparasitic c=20f
 xwire_ln ln 0 cparasitic c=20f
 xwire_outp voutp 0 cparasitic c=40f
 xwire_outn voutn 0 cparasitic c=40f
-xwire_foldp fold_p 0 cparasitic c=15f
-xwire_foldn fold_n 0 cparasitic c=15f
 
 * S3 gates at their boosted on-state level, since the boost capacitor is open at DC; 10 Mohm, because
 * gmin and the junction leakage of the boost devices at 125 C would pull a 1 Tohm feed far down, while

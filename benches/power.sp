@@ -15,7 +15,7 @@ rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
 .save i(vsup)
-.tran 10p 1.2u
+.tran 100p 1.2u
 
 * the first 200 ns let the bias and common mode settle; 1 us is 20 whole periods
 .meas tran supply_current avg i(vsup) from=200n to=1200n

@@ -34,8 +34,6 @@ xwire_outp voutp vss cparasitic c=40f
 xwire_outn voutn vss cparasitic c=40f
 xwire_inp vinp vss cparasitic c=20f
 xwire_inn vinn vss cparasitic c=20f
-xwire_foldp fold_p vss cparasitic c=15f
-xwire_foldn fold_n vss cparasitic c=15f
 xwire_p1d p1d vss cparasitic c=10f
 xwire_p1db p1db vss cparasitic c=10f
 xwire_p2 p2 vss cparasitic c=10f
