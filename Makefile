@@ -5,13 +5,14 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LEAVES := $(CELLS:%=build/leaves/%.spice)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+PLOTS := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
 LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
 CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
 CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists leaves layout typical unit kit-rules signoff test trim-corners crossings clean
+.PHONY: all netlists leaves layout plots typical unit kit-rules signoff test trim-corners crossings clean
 
 all: netlists leaves layout
 
@@ -38,6 +39,11 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	@test -s $@ || { echo "magic wrote no GDS for $<"; exit 1; }
 	python3 layout/finish_gds.py $@
+
+plots: $(PLOTS)
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	python3 layout/plot_layout.py $< $@ 900
 
 typical: netlists leaves
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)
