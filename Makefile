@@ -6,13 +6,14 @@ LEAVES := $(CELLS:%=build/leaves/%.spice)
 DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 MERGED := $(DRAWN:%=build/merged/%.spice)
+PLOTS := $(DRAWN:%=doc/%_layout.png)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= typ_1p20V_27C
 LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
 CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
 CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists leaves layout merged typical unit kit-rules signoff test trim-corners crossings clean
+.PHONY: all netlists leaves layout merged plots typical unit kit-rules signoff test trim-corners crossings clean
 
 all: netlists leaves layout merged
 
@@ -47,6 +48,12 @@ build/layout/%.gds: layout/%.tcl layout/finish_gds.py
 build/merged/%.spice: build/layout/%.gds build/xschem/%.spice signoff/extract/leaves.toml bedsha/merge_fingers.py
 	signoff extract signoff/extract/leaves.toml $*
 	python3 -m bedsha.merge_fingers build/extracted/$*.spice $@
+
+# generated: the datasheet's layout plots, committed with this rule and layout/plot_layout.py
+plots: $(PLOTS)
+
+doc/%_layout.png: build/layout/%.gds layout/plot_layout.py
+	python3 layout/plot_layout.py $< $@ 900
 
 typical: netlists leaves merged
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)
