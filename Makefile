@@ -73,22 +73,26 @@ signoff-%:
 
 test: unit kit-rules signoff
 
-# outside CI: the production trim on the nominal part at every locked corner
+# outside CI: the production trim on the nominal part at every locked corner, the corners side by side
 trim-corners: netlists leaves layout merged
 	@mkdir -p build/records
-	for corner in $(LOCKED_CORNERS); do signoff sim signoff/bedsha.toml trim --corner $$corner || exit 1; done \
-		2>&1 | tee build/records/trim_corners.txt
-	cp build/records/trim_corners.txt doc/trim_corners.txt
+	for corner in $(LOCKED_CORNERS); do \
+	  signoff sim signoff/bedsha.toml trim --corner $$corner --out build/signoff/trim-$$corner > build/records/trim-$$corner.txt 2>&1 & \
+	done; wait
+	{ echo "make trim-corners, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
+	  for corner in $(LOCKED_CORNERS); do grep -v '^Not a sign-off' build/records/trim-$$corner.txt; done; } > doc/trim_corners.txt
+	cat doc/trim_corners.txt
 
 # outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives; the record
 # keeps every line that signoff printed, misses too
 crossings: netlists leaves layout merged
 	@mkdir -p build/records
 	{ echo "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
-	  for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
-	    signoff sim signoff/crossings/bedsha.toml $$bench --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
-	  done; done; } | tee build/records/crossings.txt
+	  for corner in $(CROSSINGS); do \
+	    signoff sim signoff/crossings/bedsha.toml $(CROSSING_BENCHES) --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
+	  done; } > build/records/crossings.txt
 	cp build/records/crossings.txt doc/crossings.txt
+	cat doc/crossings.txt
 
 clean:
 	rm -rf build

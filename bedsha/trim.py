@@ -155,7 +155,7 @@ vin_source in_ideal 0 0.6
 rinp in_ideal vinp 100
 rinn in_ideal vinn 100
 .save v(voutp) v(voutn)
-.tran 10p 150n
+.tran 100p 150n
 .meas tran outp_first find v(voutp) at=97n
 .meas tran outn_first find v(voutn) at=97n
 .meas tran outp_second find v(voutp) at=147n

@@ -21,7 +21,7 @@ rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
 .save v(vinp) v(vinn) v(voutp) v(voutn)
-.tran 50p 500n
+.tran 100p 500n
 
 .control
 run

@@ -21,7 +21,7 @@ rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.lp) v(xdut.ln) v(xdut.gs1p) v(xdut.gs1n) v(xdut.gs3p) v(xdut.gs3n)
-.tran 10p 324n 0 10p
+.tran 10p 324n 0 20p
 
 .control
 run

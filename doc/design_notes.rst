@@ -169,6 +169,65 @@ Gain at 125 C
    gain at the output extremes was 53 to 56 dB. Re-sized bias generators and a lower current density in the
    second-stage NMOS brought it to 65 dB or more at every corner in the op-amp's scratch hold bench.
 
+Hold-loop gain margin (D1)
+   Above the crossover the hold loop's gain flattens near beta gm1/gm7, so its gain margin follows the NMOS
+   cascode's transconductance against the input pair's, and Cc hardly moves it. The landed op-amp has 7.96 to
+   9.40 dB at the -180 degree crossing (378 to 490 MHz), and the settle waveform at fast_1p32V_125C rings near
+   500 MHz. Six sizings that raised the folding-sink current (M9/M10), with the folding sources and the tail
+   following it, reached 10.2 to 12.7 dB. The last of them (M9/M10 260u, M5/M6 155u, tail 210u) gave 10.67, 11.12,
+   12.10 and 10.22 dB with crossovers of 149, 121, 111 and 181 MHz on the extracted op-amp (signoff sim of loop in
+   the op-amp's own configuration, typ, slow -40 C, slow 125 C, fast). In the clean-clone CI run with that sizing
+   offset_trimmed_hot came to 1.84 mV, because the folding sources' length mismatch (D2) grows with their current.
+   The landed currents were restored, and the gain margin stays open until D2 is fixed at its cause.
+
+Trimmed offset drift at 125 C (D2)
+   A DC sensitivity run at 27 and 125 C, one device pair at a time, put the drift on the folding sources M5/M6:
+   the kit draws their length mismatch once a device, 2 nm whatever the area (sg13g2_moslv_mod_mismatch.lib), and a
+   sigma of it moves the output by 0.63 mV at 27 C and 1.08 mV at 125 C. The input pair and the folding sinks give
+   about 0.14 mV a sigma each, and the drift from threshold mismatch is only 0.09 mV sigma. The offset that a 27 C
+   trim leaves at 125 C grows with the sources' share of the current against gm1, which is why the D1 sizing made it
+   worse. Three resizings (M5/M6 at 1u, at 0.7u, and at 1u with the CMFB1 mirror branch doubled) cut the drift but
+   took the first-stage CMFB margin at fast_1p32V_125C to 37 to 45 degrees, and were not kept. The remaining route
+   is a smaller gate load on the CMFB1 amplifier, for example a fixed long-channel share of the source current with
+   only a part under CMFB control.
+
+Finger mismatch in the extracted netlist
+   Magic writes every gate finger as a device of its own, so the drawn op-amp came out as 657 transistors against
+   88 devices in its schematic. Each finger then drew its own length mismatch, which averages the 2 nm over the
+   fingers and makes the drawn block look better matched than the kit's model of one device. It also made the
+   whole-macro sfdr transient overrun 30 CPU-minutes at typical, against about 7 on the schematic. The macro's
+   benches and the trim DAC's configuration now simulate Magic's extraction with parallel fingers merged back into
+   one device each (bedsha.merge_fingers, make merged): 88 devices for the op-amp and 53 for the DAC, with every
+   parasitic capacitor kept. The same sfdr run took 500 s and gave 110.75 dB. The op-amp's own configuration keeps
+   Magic's netlist as it is, so that its LVS fault is judged on the patched layout.
+
+Previous held level (D5)
+   The outputs are not reset in the sample phase, so each hold starts from the level that the previous one left.
+   The settle bench was run with the previous sample at -FS, mid-scale and +FS before a +FS sample (signoff sim
+   of settle with previous at -0.25, 0 and 0.25, on the extracted op-amp). The error 22 ns into hold was:
+
+   ================  ========  ========  ========
+   corner            -FS (mV)  0 (mV)    +FS (mV)
+   ================  ========  ========  ========
+   typ_1p20V_27C     0.0344    0.0296    0.0247
+   slow_1p08V_m40C   0.0101    0.0220    0.0187
+   slow_1p08V_125C   0.0403    0.0328    0.0244
+   fast_1p32V_125C   0.0780    0.0652    0.0578
+   ================  ========  ========  ========
+
+   The -FS to +FS step is the worst case at three corners, but not at slow and -40 C, where the mid-scale case is
+   twice as large, so the project row settling_previous_level runs the mid-scale case at every corner. The +FS case
+   is never the worst. At the bench's 20 ps step limit it stopped at fast_1p32V_125C with "timestep too small" at
+   the end of the second hold phase, so the table comes from one run of all three levels at a 10 ps limit, which
+   left the -FS figure at 0.0780 mV as at 20 ps. The bench keeps 20 ps, since 10 ps doubles its time.
+
+Output common mode under mismatch (D6)
+   Over 10 mismatch samples the start-up bench left the output common mode 0.98 to 18.2 mV from 0.6 V. A DC
+   sensitivity run put 4.98 of the 5.0 mV sigma on the second-stage CMFB integrator's input pair (Mt23/Mt24, 4u by
+   1u) and mirror (Mt25/Mt26, 1u by 4u). They are now 16u by 2u and 4u by 8u. The project row
+   output_common_mode_mismatch reads the loop bench's DC point over 20 samples, since the start-up bench costs
+   3.8 CPU-minutes a sample.
+
 Testbenches
 -----------
 

@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed against the specification before any design work, and again for two cases found later by
-reading. Each finding below has its failing case, its severity, the fix as built (or the reason for none) and the
+reading. The landed circuit was then read from its netlists and the run folders of a clean-clone CI run (D1 to
+D6). Each finding below has its failing case, its severity, the fix as built (or the reason for none) and the
 test or sign-off run that covers it. Runs are named by their signoff bench and corner; "CI" means the whole
 ``signoff run signoff/bedsha.toml`` that CI makes.
 
@@ -98,6 +99,47 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - major
      - The settling row could be signed off on the schematic op-amp, while the requirement is the extracted one. A
        20% bandwidth loss from layout parasitics leaves about 0.8 mV where the schematic shows 0.16 mV.
-     - Once the op-amp is drawn, the settle and loop benches must use its extracted netlist at every corner, and
-       print the netlist's source beside each figure.
-     - Both rows stay open in signoff/pending until the drawn op-amp is in the hold loop.
+     - The drawn op-amp and trim DAC run extracted in every bench of the macro at every corner, with their fingers
+       merged back into one device each (design notes, finger mismatch). Each bench prints which leaves ran
+       extracted, and the top level's wire loads on fold_p and fold_n are gone.
+     - Every row of signoff/bedsha.toml; the post line "leaves extracted" of each run.
+   * - D1
+     - major
+     - The hold loop has 7.96 to 9.40 dB of gain margin at its -180 degree crossing, and the settle waveform at
+       fast_1p32V_125C rings near 500 MHz. The loop post read only the first unity crossing.
+     - The loop post reads the phase margin at every unity crossing and prints gain_margin_db. A sizing with the
+       folding sinks at 260u instead of 120u met 10 dB on the extracted op-amp but took offset_trimmed_hot to 1.84 mV, so
+       the landed sizing is kept until D2 is fixed.
+     - Project rows gain_margin (at least 10 dB, open in signoff/pending with its six attempts) and
+       hold_loop_crossover; unit tests of a two-crossing loop in both orders.
+   * - D2
+     - major
+     - The trimmed offset at 125 C reaches 1.19 mV against 0.35 mV at 27 C, most of it drift that a 27 C trim can't
+       see.
+     - The cause is the 2 nm length mismatch of the 0.5u folding sources M5/M6 (design notes). Three resizings cut
+       it and cost the first-stage CMFB margin at fast, so none is kept.
+     - trim bench over 20 samples at -40, 27 and 125 C; open as offset_drift in signoff/pending.
+   * - D3
+     - major
+     - CI spends about 10,500 CPU-seconds with forced 10 and 20 ps steps, and the held samples carry six digits.
+     - sfdr decks at a 100 ps step with nine-digit samples, the power deck at 100 ps, trim_every_corner moved to
+       make trim-corners, the configurations run side by side, and the budget written in doc/cpu_budget.rst.
+     - The CI wall time; timed runs of sfdr and power at both steps at typ_1p20V_27C (CPU budget).
+   * - D4
+     - minor
+     - The op-amp and DAC schematics are label-connected grids in netlist order.
+     - Both are drawn by function with wires, in titled groups, with the same netlists.
+     - LVS of both drawn leaves in their configurations.
+   * - D5
+     - minor
+     - The outputs are not reset in the sample phase, so each hold starts from the last held level, and the settle
+       bench tried only -FS before +FS.
+     - The settle bench takes the previous level as a parameter. -FS is the worst case at three corners, mid-scale
+       at slow and -40 C (design notes).
+     - Locked row settling (-FS) and project row settling_previous_level (mid-scale and +FS) at every corner.
+   * - D6
+     - major
+     - The output common mode under mismatch spreads 0.98 to 18.2 mV from 0.6 V over 10 samples.
+     - The second-stage CMFB integrator's pair is 16u by 2u and its mirror 4u by 8u, which held 4.98 of the 5.0 mV
+       sigma.
+     - Project row output_common_mode_mismatch, loop bench DC point over 20 samples at typical.
