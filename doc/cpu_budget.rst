@@ -1,0 +1,152 @@
+CPU budget
+==========
+
+CI runs on 8 cores and must end within 30 minutes, which allows 240 CPU-minutes in all. Every ngspice run is
+single-threaded, and the three configurations run side by side (make signoff), so the cores stay busy until the
+last long transient ends. Within a configuration signoff starts the benches in the order of the file, so the
+longest are listed first.
+
+Budget by configuration
+-----------------------
+
+The seconds per run are CPU seconds of one run alone on an idle machine, from the timed ``signoff sim`` runs
+below. In CI the runs share the cores and each takes longer in wall time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 10 12 12
+
+   * - Configuration
+     - Bench
+     - Runs
+     - s a run
+     - CPU s
+   * - bedsha
+     - trim (20 samples, -40, 27 and 125 C)
+     - 86
+     - 11
+     - 950
+   * - bedsha
+     - sfdr and sfdr_high
+     - 8
+     - 500
+     - 4000
+   * - bedsha
+     - startup
+     - 4
+     - 190
+     - 760
+   * - bedsha
+     - power
+     - 4
+     - 107
+     - 430
+   * - bedsha
+     - settle, settling_previous_level
+     - 8
+     - 50
+     - 400
+   * - bedsha
+     - function
+     - 4
+     - 53
+     - 210
+   * - bedsha
+     - loop (4 corners, 20 samples), cmloop, dac_steps (20 samples)
+     - 48
+     - 5
+     - 250
+   * - bedsha
+     - fault opamp_inputs_crossed (function_typical)
+     - 1
+     - 53
+     - 53
+   * - bedsha_opamp
+     - loop, and its layout fault (LVS)
+     - 4
+     - 13
+     - 60
+   * - bedsha_trimdac
+     - trim at 27 C (20 samples)
+     - 41
+     - 11
+     - 450
+   * - all
+     - make netlists, leaves, layout and merged; unit tests; kit rules
+     -
+     -
+     - 120
+
+The total is about 7,700 CPU seconds (130 CPU-minutes). The sfdr transients are half of it, and one of them,
+at about 8 minutes, is the shortest time that CI can take.
+
+Changed decks
+-------------
+
+Each changed deck was run at both steps at one corner, alone on the machine (``signoff sim`` of the bench,
+extracted op-amp and DAC). The step is the largest time step that ngspice may take, which a ``.tran`` line with
+no maximum sets to its print step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 22 22 12
+
+   * - Deck
+     - Corner
+     - Before
+     - After
+     - Kept
+   * - sfdr
+     - typ_1p20V_27C
+     - 20 ps: 110.70 dB, 929 s
+     - 100 ps: 110.75 dB, 500 s
+     - 100 ps
+   * - sfdr
+     - typ_1p20V_27C
+     - 100 ps: 110.75 dB, 500 s
+     - 200 ps: 110.68 dB, 452 s
+     - 100 ps
+   * - sfdr_high
+     - fast_1p32V_125C
+     - 100 ps: 96.71 dB, 497 s
+     - 200 ps: 96.66 dB, 441 s
+     - 100 ps
+   * - power
+     - typ_1p20V_27C
+     - 10 ps: 1.7239 mW, 410 s
+     - 100 ps: 1.7239 mW, 107 s
+     - 100 ps
+   * - function
+     - typ_1p20V_27C
+     - 50 ps: 0.37 mV, 71 s
+     - 100 ps: 0.37 mV, 53 s
+     - 100 ps
+   * - trim, 3 samples and the nominal part
+     - typ_1p20V_27C
+     - 10 ps: 700 s
+     - 100 ps: 192 s, every read within 0.3 uV
+     - 100 ps
+   * - settle
+     - fast_1p32V_125C
+     - 20 ps: 0.0780 mV
+     - 10 ps: 0.0780 mV, twice the time
+     - 20 ps
+
+A 200 ps step saves only a tenth of an sfdr run, since the clock edges and the truncation error set most of the
+steps, so the sfdr decks stay at 100 ps. The held samples are written with nine digits (wrdata), since the third
+harmonic at typical is under 1 uV.
+
+The trim transient keeps its three periods. Reading the first code in the first hold phase would save a third
+of it, but that reading differed from the second hold phase by up to 300 uV in the same runs, while the
+integrating second-stage CMFB settles.
+
+CI run
+------
+
+The clean-clone CI run of this landing is given in the README with its wall time.
+
+Outside CI
+----------
+
+make trim-corners (the nominal part trimmed at each locked corner) and make crossings (each block's shortest
+bench at five crossings) run by hand, and their records are kept in doc/trim_corners.txt and doc/crossings.txt.

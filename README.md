@@ -40,7 +40,7 @@ left plate to the output on its own side, and the op-amp holds the sampled value
 | bedsha_trimdac | xschem/bedsha_trimdac.sch | 5-bit binary-weighted DAC of replica pairs whose current tracks the input pair's gm |
 | bedsha_bias | xschem/bedsha_bias.sch | beta-multiplier current reference with start-up |
 | bedsha_clkgen | xschem/bedsha_clkgen.sch | kit standard cells that derive the switch phases |
-| bedsha | spice/bedsha.spice | the macro: the leaves, hold capacitors and estimated wire loads |
+| bedsha | spice/bedsha.spice | the macro: the leaves, hold capacitors and the estimated wire loads of the top level |
 
 ## Pins
 
@@ -122,21 +122,23 @@ written from the schematics into build/xschem/ by `make netlists`.
 | Bench | Circuit and method | Prints |
 |---|---|---|
 | function | whole macro, 8-step staircase including both full-scale levels | held_error_mv |
-| settle | whole macro, -FS to +FS step, final value from a hold phase stretched to 200 ns | error_mv, switch_vgs_max_v, switch_vgd_max_v |
+| settle | whole macro, step to +FS from a previous level (-FS unless the parameter previous is set), final value from a hold phase stretched to 200 ns | error_mv, switch_vgs_max_v, switch_vgd_max_v |
 | sfdr, sfdr_high | whole macro, 68 periods, 64 held samples read 22 ns into phi2 | sfdr_db, thd_db, sndr_db |
-| loop | op-amp in the hold loop with S3 closed, CH, wire loads and the 0.5 pF load; double injection at the op-amp inputs | pm_deg, ugb_mhz, gain_db, DC point |
+| loop | op-amp in the hold loop with S3 closed, CH, wire loads and the 0.5 pF load; double injection at the op-amp inputs | pm_deg, ugb_mhz, gain_db, gain_margin_db, phase_crossover_mhz, DC point and dc_cm_error_mv |
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
+| dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
 
 Every bench feeds the inputs and references through 100 ohm and the clocks and trim bits through kit buffers, and
-loads each output with 0.5 pF of cap_cmim. The measurements written in Python (bedsha/spectrum.py, held.py, loop.py)
-have their own unit tests in tests/.
+loads each output with 0.5 pF of cap_cmim. Each bench prints one line that names the leaves it ran extracted and
+those it ran as schematics. The measurements written in Python (bedsha/spectrum.py, held.py, loop.py,
+merge_fingers.py) have their own unit tests in tests/.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan, doc/design_notes.rst the failures met while designing and the
-measured thresholds. The leaf schematics are label-connected. Their device placements were first typed out by
-scratch scripts and are edited as sources since.
+doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
+met while designing and the measured thresholds, and doc/cpu_budget.rst the CPU budget of CI. doc/crossings.txt
+and doc/trim_corners.txt are the records of make crossings and make trim-corners.
