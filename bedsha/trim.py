@@ -155,6 +155,8 @@ vin_source in_ideal 0 0.6
 rinp in_ideal vinp 100
 rinn in_ideal vinn 100
 .save v(voutp) v(voutn)
+* some mismatch samples at slow and -40 C need more operating-point iterations than ngspice's default
+.option itl1=2000 itl6=2000
 .tran 100p 150n
 .meas tran outp_first find v(voutp) at=97n
 .meas tran outn_first find v(voutn) at=97n

@@ -143,7 +143,11 @@ integrating second-stage CMFB settles.
 CI run
 ------
 
-The clean-clone CI run of this landing is given in the README with its wall time.
+The clean-clone CI run of commit 5e8fbe1 (.ci/run with an empty HOME) took 18 min 5 s of wall time and 8,002
+CPU seconds of user time, against 35 min 21 s and about 14,200 CPU seconds for the landing before it (commit
+7573569), which ran the configurations one after another, its sfdr and power decks at finer steps, and Magic's
+unmerged DAC netlist in the DAC's configuration. In the run of 5e8fbe1 the configuration of the whole macro spent
+1,000 s on its benches and 58 s on its fault. The DAC's and the op-amp's configurations ended after 4 and 2 minutes.
 
 Outside CI
 ----------

@@ -228,6 +228,20 @@ Output common mode under mismatch (D6)
    output_common_mode_mismatch reads the loop bench's DC point over 20 samples, since the start-up bench costs
    3.8 CPU-minutes a sample.
 
+Output common mode at fast and -40 C (crossing)
+   make crossings ran the loop bench's DC point over 20 mismatch samples at five crossings (doc/crossings.txt).
+   At fast_1p32V_m40C one sample left the output common mode 10.50 mV from 0.6 V, against 10 mV, with a spread of
+   2.19 mV sigma against 1.22 at typical. The integrator pair of the second-stage CMFB (D6) still sets it. A larger
+   pair moves the drawn op-amp and its CMFB2 margin, so the case is open in signoff/pending.
+
+Trim read failing at slow process and -40 C
+   A run of the trim bench over 20 mismatch samples at each locked corner (signoff sim of trim, outside CI) found
+   sample 10 at slow process and 1.08 V stopping at its -40 C read, with "timestep too small" at the initial time
+   point. ngspice ran out of operating-point iterations. The trim deck now allows 2000 (itl1, itl6), as the sfdr decks
+   do, and the first 10 samples at both slow corners then trimmed to 0.28 mV at 27 C, 0.54 mV at -40 C and 0.72 mV
+   at 125 C. At fast_1p32V_125C the 20 samples were left at 0.42, 0.72 and 1.25 mV. The rows judge typical process
+   only, as the specification trims there.
+
 Testbenches
 -----------
 

@@ -59,45 +59,77 @@ step at the hold output. Code 16 is mid-range.
 
 ## Results
 
-Every figure below is from the schematic (xschem leaves with estimated wire loads, no layout yet). All were made
-by the whole `signoff run signoff/bedsha.toml` that CI ran on this landing, which ended SIGNOFF OPEN with only the
-rows of signoff/pending failing. Its decks and logs are in build/signoff/bedsha/spec/BENCH/CORNER/. The limits
-are the specification's.
+The op-amp and the trim DAC are drawn in Magic (layout/) and run extracted in every bench of the macro, with
+their parasitic capacitances and with each multi-finger device merged back into one as in the schematic (design
+notes, finger mismatch). The other leaves run as schematics with the top level's estimated wire loads. The
+extracted figures below come from the clean-clone CI run of commit 5e8fbe1 (`make test`, 18 min 5 s wall), whose
+`signoff run signoff/bedsha.toml` ended SIGNOFF OPEN with only rows of signoff/pending failing, and whose two
+configurations of the drawn blocks ended SIGNOFF PASS. The schematic figures come from the clean-clone CI run of
+commit 7573569, the last with every leaf a schematic and 15 fF wire loads on fold_p and fold_n. Decks and logs
+are in build/signoff/CONFIGURATION/spec/BENCH/CORNER/. The limits are the specification's.
 
-| Row | Limit | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_125C | fast_1p32V_125C |
-|---|---|---|---|---|---|
-| function: held error, 8-step staircase (mV) | at most 2 | 0.372 | 0.305 | 0.454 | 0.465 |
-| settling: error 22 ns into hold after a full-scale step (mV) | at most 0.5 | 0.018 | 0.0038 | 0.019 | 0.032 |
-| sfdr: 2.1875 MHz (dB) | at least 60 | 120.5 | 111.3 | 98.8 | 115.9 |
-| sfdr_high_input: 9.0625 MHz, stretch (dB) | at least 60 | 106.1 | 95.8 | 98.6 | 107.2 |
-| phase_margin: hold loop (degrees) | at least 55 | 70.4 | 75.8 | 71.7 | 62.3 |
-| hold-loop unity-gain frequency (MHz) | | 157 | 129 | 117 | 188 |
-| cmfb_first_stage_margin (degrees) | at least 45 | 67.8 | 75.3 | 64.9 | 58.3 |
-| cmfb_second_stage_margin (degrees) | at least 45 | 68.3 | 70.8 | 72.4 | 67.7 |
-| startup_reference: core current (uA) | at least 5 | 20.4 | 12.5 | 23.5 | 36.8 |
-| startup_common_mode: output common mode error (mV) | at most 10 | 2.4 | 2.1 | 1.5 | 2.2 |
-| power at 20 MS/s (mW) | at most 4 at typical | 1.72 | 0.93 | 1.71 | 3.56 |
-| switch gate stress, settle bench (V) | at most 1.5 | 1.13 | 1.02 | 1.02 | 1.22 |
+| Row | Limit | Netlist | typ_1p20V_27C | slow_1p08V_m40C | slow_1p08V_125C | fast_1p32V_125C |
+|---|---|---|---|---|---|---|
+| function: held error, 8-step staircase (mV) | at most 2 | schematic | 0.374 | 0.308 | 0.454 | 0.461 |
+| | | extracted | 0.370 | 0.311 | 0.454 | 0.428 |
+| settling: error 22 ns into hold, -FS to +FS (mV) | at most 0.5 | schematic | 0.0145 | 0.0096 | 0.0181 | 0.0391 |
+| | | extracted | 0.0344 | 0.0103 | 0.0403 | 0.0780 |
+| settling_previous_level: mid-scale to +FS (mV), project row | at most 0.5 | extracted | 0.0296 | 0.0221 | 0.0328 | 0.0652 |
+| sfdr: 2.1875 MHz (dB) | at least 60 | schematic | 126.1 | 109.8 | 99.2 | 121.1 |
+| | | extracted | 110.8 | 107.9 | 99.0 | 102.2 |
+| sfdr_high_input: 9.0625 MHz, stretch (dB) | at least 60 | schematic | 108.3 | 94.6 | 99.1 | 102.1 |
+| | | extracted | 103.3 | 97.4 | 99.1 | 96.7 |
+| phase_margin: hold loop (degrees) | at least 55 | schematic | 70.4 | 75.8 | 71.7 | 62.3 |
+| | | extracted | 67.1 | 72.6 | 68.8 | 59.0 |
+| phase_margin_drawn: op-amp's own configuration (degrees) | at least 55 | extracted, fingers apart | 66.4 | 71.7 | 68.1 | 58.5 |
+| gain_margin: hold loop (dB), project row, open | at least 10 | schematic | 7.96 | 7.96 | 9.40 | 8.13 |
+| | | extracted | 7.52 | 7.49 | 8.87 | 7.78 |
+| hold_loop_crossover (MHz), project row | at least 110 | schematic | 157 | 129 | 117 | 188 |
+| | | extracted | 159 | 131 | 118 | 188 |
+| cmfb_first_stage_margin (degrees) | at least 45 | schematic | 69.2 | 78.1 | 66.7 | 59.9 |
+| | | extracted | 63.9 | 73.0 | 63.4 | 55.3 |
+| cmfb_second_stage_margin (degrees) | at least 45 | schematic | 63.8 | 66.9 | 68.1 | 62.3 |
+| | | extracted | 57.7 | 60.7 | 62.3 | 55.7 |
+| startup_reference: core current (uA) | at least 5 | schematic | 20.4 | 12.5 | 23.5 | 36.8 |
+| | | extracted | 20.4 | 12.5 | 23.5 | 36.8 |
+| startup_common_mode: output common mode error (mV) | at most 10 | schematic | 0.05 | 0.51 | 2.30 | 2.96 |
+| | | extracted | 1.24 | 0.89 | 2.87 | 3.50 |
+| power at 20 MS/s (mW), limit at typical | at most 4 | schematic | 1.72 | 0.93 | 1.71 | 3.56 |
+| | | extracted | 1.72 | 0.93 | 1.71 | 3.56 |
+| switch gate stress, settle bench (V) | at most 1.5 | extracted | 1.13 | 1.02 | 1.02 | 1.22 |
 
 The SFDR figures are far above the limit because the transient has no noise and the op-amp keeps 65 dB or more of
-gain over the whole swing. They are the simulator's view of distortion alone, read with six significant digits.
+gain over the whole swing. They are the simulator's view of distortion alone, read from nine-digit held samples,
+and the difference between the two netlists at typical and fast (110.8 against 126.1 dB) lies in harmonics of
+about 1 uV, where the numerical floor of the transient has not been shown yet.
 
-Offset over 20 fixed-seed mismatch samples at typical process and 1.2 V, trimmed once at 27 C by the production
-procedure (trim bench):
+Mismatch rows, 20 fixed-seed samples at typical process and 1.2 V; offsets trimmed once at 27 C by the production
+procedure (trim bench). The two netlists draw different samples of the same statistics, since the draw follows the
+order of the devices in the netlist.
 
-| Row | Limit | Worst of 20 | Range |
+| Row | Limit | Schematic, worst of 20 | Extracted, worst of 20 |
 |---|---|---|---|
-| offset_pretrim (mV), reported | none | 4.86 | 0.03 to 4.86 |
-| offset_trimmed_room, 27 C (mV) | at most 1.5 | 0.35 | 0.01 to 0.35 |
-| offset_trimmed_cold, -40 C (mV) | at most 1.5 | 0.53 | 0.03 to 0.53 |
-| offset_trimmed_hot, 125 C (mV) | at most 1.5 | 1.19 | 0.03 to 1.19 |
+| offset_pretrim (mV), reported | none | 4.86 | 2.54 |
+| offset_trimmed_room, 27 C (mV) | at most 1.5 | 0.35 | 0.39 |
+| offset_trimmed_cold, -40 C (mV) | at most 1.5 | 0.53 | 0.74 |
+| offset_trimmed_hot, 125 C (mV) | at most 1.5 | 1.19 | 0.96 |
+| offset_trimmed_room_drawn, the DAC's own configuration (mV) | at most 1.5 | | 0.43 |
+| output_common_mode_mismatch, loop bench at DC (mV), project row | at most 10 | 5.16 | 4.13 |
+| dac_monotonic, smallest code step (LSB), project row | at least 0 | 0.17 | 0.39 |
 
-The nominal part trimmed at each corner (project row trim_every_corner) is left at 0.26 to 0.30 mV. Over those
-24 trim runs the measured step at 27 C is 0.52 to 0.61 mV at the output, and the step at 125 C differs from the
-step at -40 C by at most 9% of it.
+The drawn blocks:
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet), the trim register's logic and flow
-rows, and anything on an extracted layout. signoff/pending lists them with their reasons.
+| Block | Area (um2) | Instances in the schematic | In Magic's extraction | After merging fingers | Plot |
+|---|---|---|---|---|---|
+| bedsha_opamp | 8950.8 | 80 | 657 | 88 | doc/bedsha_opamp_layout.png |
+| bedsha_trimdac | 2459.2 | 44 | 302 | 53 | doc/bedsha_trimdac_layout.png |
+
+Fingers merge only where nets, length and finger width agree, and the layout's dummy devices stay, so the
+merged netlists hold a few more instances than the schematics. Areas are from the two configurations in the CI run above.
+
+Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, the trim
+register's logic and flow rows, and the 40 MS/s mode. signoff/pending lists them, the open gain margin and the
+offset drift with their reasons.
 
 ## Running it
 
