@@ -80,7 +80,8 @@ trim-corners: netlists leaves layout merged
 	  signoff sim signoff/bedsha.toml trim --corner $$corner --samples 0 --out build/signoff/trim-$$corner > build/records/trim-$$corner.txt 2>&1 & \
 	done; wait
 	{ echo "make trim-corners, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
-	  for corner in $(LOCKED_CORNERS); do grep -v '^Not a sign-off' build/records/trim-$$corner.txt; done; } > doc/trim_corners.txt
+	  for corner in $(LOCKED_CORNERS); do grep -v '^Not a sign-off' build/records/trim-$$corner.txt; done; } > build/records/trim_corners.txt
+	cp build/records/trim_corners.txt doc/trim_corners.txt
 	cat doc/trim_corners.txt
 
 # outside CI: each block's shortest bench at the crossings of process, supply, temperature and passives; the record
