@@ -117,6 +117,12 @@ order of the devices in the netlist.
 | output_common_mode_mismatch, loop bench at DC (mV), project row | at most 10 | 5.16 | 4.13 |
 | dac_monotonic, smallest code step (LSB), project row | at least 0 | 0.17 | 0.39 |
 
+The nominal part trimmed at each locked corner (make trim-corners, doc/trim_corners.txt, extracted op-amp and DAC)
+is left at 0.25 to 0.29 mV, with a step of 0.52 to 0.59 mV at 27 C. make crossings ran each block's shortest
+bench at five crossings of process, supply, temperature and passives (doc/crossings.txt). Every row held there
+except the gain margin (6.73 to 8.45 dB) and, at fast_1p32V_m40C, the output common mode under mismatch (10.50 mV
+in one sample of 20), both open in signoff/pending.
+
 The drawn blocks:
 
 | Block | Area (um2) | Instances in the schematic | In Magic's extraction | After merging fingers | Plot |
