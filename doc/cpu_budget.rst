@@ -144,7 +144,7 @@ CI run
 ------
 
 The clean-clone CI run of commit 5e8fbe1 (.ci/run with an empty HOME) took 18 min 5 s of wall time and 8,002
-CPU seconds of user time, against 35 min 21 s and about 14,200 CPU seconds for the landing before it (commit
+CPU seconds of user time, and the run of commit 6b7b7e4 19 min 37 s and 8,776 CPU seconds, against 35 min 21 s and about 14,200 CPU seconds for the landing before it (commit
 7573569), which ran the configurations one after another, its sfdr and power decks at finer steps, and Magic's
 unmerged DAC netlist in the DAC's configuration. In the run of 5e8fbe1 the configuration of the whole macro spent
 1,000 s on its benches and 58 s on its fault. The DAC's and the op-amp's configurations ended after 4 and 2 minutes.

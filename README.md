@@ -62,9 +62,9 @@ step at the hold output. Code 16 is mid-range.
 The op-amp and the trim DAC are drawn in Magic (layout/) and run extracted in every bench of the macro, with
 their parasitic capacitances and with each multi-finger device merged back into one as in the schematic (design
 notes, finger mismatch). The other leaves run as schematics with the top level's estimated wire loads. The
-extracted figures below come from the clean-clone CI run of commit 5e8fbe1 (`make test`, 18 min 5 s wall), whose
+extracted figures below come from the clean-clone CI run of commit 6b7b7e4 (`make test`, 19 min 37 s wall), whose
 `signoff run signoff/bedsha.toml` ended SIGNOFF OPEN with only rows of signoff/pending failing, and whose two
-configurations of the drawn blocks ended SIGNOFF PASS. The schematic figures come from the clean-clone CI run of
+configurations of the drawn blocks ended SIGNOFF PASS. The CI run of commit 5e8fbe1 gave the same figures. The schematic figures come from the clean-clone CI run of
 commit 7573569, the last with every leaf a schematic and 15 fF wire loads on fold_p and fold_n. Decks and logs
 are in build/signoff/CONFIGURATION/spec/BENCH/CORNER/. The limits are the specification's.
 
