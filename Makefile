@@ -73,13 +73,16 @@ signoff-%:
 
 test: unit kit-rules signoff
 
+# first line of a record: the target, the date and the commit it ran on
+record_head = echo "make $(1), $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"
+
 # outside CI: the production trim on the nominal part at every locked corner, the corners side by side
 trim-corners: netlists leaves layout merged
 	@mkdir -p build/records
 	for corner in $(LOCKED_CORNERS); do \
 	  signoff sim signoff/bedsha.toml trim --corner $$corner --samples 0 --out build/signoff/trim-$$corner > build/records/trim-$$corner.txt 2>&1 & \
 	done; wait
-	{ echo "make trim-corners, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
+	{ $(call record_head,trim-corners); \
 	  for corner in $(LOCKED_CORNERS); do grep -v '^Not a sign-off' build/records/trim-$$corner.txt; done; } > build/records/trim_corners.txt
 	cp build/records/trim_corners.txt doc/trim_corners.txt
 	cat doc/trim_corners.txt
@@ -88,7 +91,7 @@ trim-corners: netlists leaves layout merged
 # keeps every line that signoff printed, misses too
 crossings: netlists leaves layout merged
 	@mkdir -p build/records
-	{ echo "make crossings, $$(date -u +%Y-%m-%d), commit $$(git rev-parse --short HEAD)$$(git diff --quiet || echo ' with changes')"; \
+	{ $(call record_head,crossings); \
 	  for corner in $(CROSSINGS); do \
 	    signoff sim signoff/crossings/bedsha.toml $(CROSSING_BENCHES) --corner $$corner 2>&1 | grep -v '^Not a sign-off' || true; \
 	  done; } > build/records/crossings.txt

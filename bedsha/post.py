@@ -64,8 +64,8 @@ def leaves(cells):
     return sorted({n for n in names if n in extracted}), sorted({n for n in names if n not in extracted})
 
 
-def leaves_line(folder):
-    cells = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+def leaves_line(cells):
+    """The line that names the leaves of a run's cell file as extracted or schematic."""
     extracted, schematic = leaves(cells)
     return f"leaves extracted: {' '.join(extracted) or 'none'}; as schematics: {' '.join(schematic) or 'none'}"
 
@@ -86,7 +86,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         folder = _folder(args.dir)
-        line = leaves_line(folder)
+        line = leaves_line(os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice")
         if args.kind == "leaves":
             figures = {}
         elif args.kind == "held":

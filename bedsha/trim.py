@@ -13,7 +13,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from .post import leaves
+from .post import leaves_line
 from .spectrum import MeasurementError
 
 LOWEST, HIGHEST = 0, 31
@@ -200,12 +200,12 @@ def main(argv=None):
         header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
         if not header or not netlist:
             raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells")
-        extracted, schematic = leaves(netlist)
+        line = leaves_line(netlist)
         result = trim(Ngspice(header, netlist, Path("benches"), folder, Path("build/leaves")), args.room_only)
     except (TrimError, MeasurementError, subprocess.TimeoutExpired) as error:
         print(f"bedsha.trim: {error}", file=sys.stderr)
         return 1
-    print(f"leaves extracted: {' '.join(extracted) or 'none'}; as schematics: {' '.join(schematic) or 'none'}")
+    print(line)
     for name, value in result.figures().items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return 0
