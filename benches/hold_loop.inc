@@ -49,15 +49,17 @@ xwire_outn voutn 0 cparasitic c=40f
 * gmin and the junction leakage of the boost devices at 125 C would pull a 1 Tohm feed far down, while
 * above 100 kHz the boost capacitor still carries the gate with the output
 vboost boost_level 0 {0.6 + 0.9 * vdd}
-rboost_p gs3p boost_level 10meg
-rboost_n gs3n boost_level 10meg
+rboost_p gs3p boost_level 10meg noisy=0
+rboost_n gs3n boost_level 10meg noisy=0
+
+* bench resistors are noiseless, so that the noise bench sees the circuit's noise alone
 
 * the loop closed at DC: x and y sit 0.2 V above the outputs that they feed back from; 200 Mohm, because
 * ngspice's gmin of 1e-12 S on every node and the gate leakage at 125 C would swamp a 1 Tohm return
 vdc_x x_level voutp 0.2
 vdc_y y_level voutn 0.2
-rdc_x x x_level 200meg
-rdc_y y y_level 200meg
+rdc_x x x_level 200meg noisy=0
+rdc_y y y_level 200meg noisy=0
 
 * break points, shorts at DC: differential hold loop at the op-amp inputs, each CMFB at its pin pair
 vinj_p xi x dc 0 ac 0
