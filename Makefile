@@ -13,7 +13,7 @@ LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
 CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
 CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists leaves layout merged plots datasheet-plots typical unit kit-rules signoff test trim-corners crossings clean
+.PHONY: all netlists leaves layout merged plots datasheet-plots datasheet-table typical unit kit-rules signoff test trim-corners crossings clean
 
 all: netlists leaves layout merged
 
@@ -60,6 +60,10 @@ RUN_FOLDER ?= build/signoff/bedsha
 RUN_NAME ?= $(RUN_FOLDER)
 datasheet-plots:
 	python3 doc/plot_datasheet.py $(RUN_FOLDER) doc --run "$(RUN_NAME)"
+
+# generated: the datasheet's table of results from the same run, every configuration
+datasheet-table:
+	python3 doc/results_table.py $(dir $(RUN_FOLDER)) doc/results.rst --run "$(RUN_NAME)"
 
 typical: netlists leaves merged
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)
