@@ -234,6 +234,16 @@ Output common mode at fast and -40 C (crossing)
    2.19 mV sigma against 1.22 at typical. The integrator pair of the second-stage CMFB (D6) still sets it. A larger
    pair moves the drawn op-amp and its CMFB2 margin, so the case is open in signoff/pending.
 
+Hold noise above its budget
+   The plan budgeted the op-amp's hold-phase output noise at 145 uV rms and the sampled noise at 112 uV rms. The
+   noise bench (signoff sim of noise at the four locked corners, estimates from .noise on the extracted op-amp)
+   gave a sampled noise of 96.1 to 135.0 uV, as planned, but a hold noise of 256.0 to 377.1 uV. The output density
+   is 10.5 nV per root hertz up to the crossover at typical, where the plan's figure would follow, and then peaks
+   near 400 MHz, where the loop's phase passes -180 degrees with only 7.5 dB of gain margin (D1). At typical the
+   band up to 150 MHz gives 132 uV and the peak above it 276 uV, in quadrature. The total of 273 to 401 uV leaves an SNR of 58.9 to 62.2 dB for a
+   full-scale sine against the 58 dB SNDR limit, and the margin at fast and 125 C is small. The gain margin of D1
+   would cut the peak, so the noise waits on it.
+
 Trim read failing at slow process and -40 C
    A run of the trim bench over 20 mismatch samples at each locked corner (signoff sim of trim, outside CI) found
    sample 10 at slow process and 1.08 V stopping at its -40 C read, with "timestep too small" at the initial time
