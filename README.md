@@ -167,6 +167,7 @@ written from the schematics into build/xschem/ by `make netlists`.
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
+| noise | sample configuration (S1, S2, Seq closed) and hold configuration side by side, .noise integrated from fs/4096 to 100 GHz; estimates, since ngspice has no periodic noise analysis | sampled_noise_p_uv, sampled_noise_n_uv, sampled_noise_diff_uv, hold_noise_uv, total_noise_uv, rppd_noise_ratio |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
 
