@@ -13,7 +13,7 @@ LOCKED_CORNERS := typ_1p20V_27C slow_1p08V_m40C slow_1p08V_125C fast_1p32V_125C
 CROSSINGS := slow_1p08V_m40C_bcs slow_1p08V_125C_bcs fast_1p08V_125C fast_1p32V_m40C fast_1p32V_125C_wcs
 CROSSING_BENCHES := block_bootstrap block_bottomplate block_clkgen block_bias block_trimdac loop cmloop function
 
-.PHONY: all netlists leaves layout merged plots typical unit kit-rules signoff test trim-corners crossings clean
+.PHONY: all netlists leaves layout merged plots typical unit logic flow kit-rules signoff test trim-corners crossings clean
 
 all: netlists leaves layout merged
 
@@ -60,6 +60,13 @@ typical: netlists leaves merged
 
 unit:
 	python3 -m pytest -q tests
+
+# the trim register: its testbenches in Icarus, and the stock OpenROAD flow in build/flow
+logic:
+	python3 -m bedsha.logic
+
+flow:
+	python3 -m bedsha.flow
 
 kit-rules: layout
 	python3 -m bedsha.kit_rules $(LAYOUTS)
