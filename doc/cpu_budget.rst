@@ -61,6 +61,16 @@ below. In CI the runs share the cores and each takes longer in wall time.
      - 1
      - 53
      - 53
+   * - bedsha
+     - flow (trim register, one thread)
+     - 1
+     - 56
+     - 56
+   * - bedsha
+     - logic, and the fault fuse_code_not_reloaded (logic_bench)
+     - 2
+     - 1
+     - 2
    * - bedsha_opamp
      - loop, and its layout fault (LVS)
      - 4
@@ -77,7 +87,7 @@ below. In CI the runs share the cores and each takes longer in wall time.
      -
      - 120
 
-The total is about 7,700 CPU seconds (130 CPU-minutes). The sfdr transients are half of it, and one of them,
+The total is about 7,800 CPU seconds (130 CPU-minutes). The sfdr transients are half of it, and one of them,
 at about 8 minutes, is the shortest time that CI can take.
 
 Changed decks

@@ -41,6 +41,7 @@ left plate to the output on its own side, and the op-amp holds the sampled value
 | bedsha_bias | xschem/bedsha_bias.sch | beta-multiplier current reference with start-up |
 | bedsha_clkgen | xschem/bedsha_clkgen.sch | kit standard cells that derive the switch phases |
 | bedsha | spice/bedsha.spice | the macro: the leaves, hold capacitors and the estimated wire loads of the top level |
+| bedsha_trimreg | rtl/bedsha_trimreg.sv | optional trim register outside the macro, which drives t0 to t4 with the fuse code after every reset or with a serial word in test |
 
 ## Pins
 
@@ -133,8 +134,14 @@ The drawn blocks:
 Fingers merge only where nets, length and finger width agree, and the layout's dummy devices stay, so the
 merged netlists hold a few more instances than the schematics. Areas are from the two configurations in the CI run above.
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, the trim
-register's logic and flow rows, and the 40 MS/s mode. signoff/pending lists them, the open gain margin and the
+The trim register passed its testbench against a reference model with no failure in 20,752 checks and its reset
+test with no unknown output, in Icarus Verilog. Through the stock OpenROAD flow to detailed route it met timing
+with 14.61 ns of setup slack at the slow corner and 15.31 ns at the fast one, 0.368 and 0.123 ns of hold slack,
+with a 5% derate, and no route violation. These figures come from `signoff sim` of the logic and flow benches at
+commit aaf9394 (Trim register, section Results).
+
+Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, and the 40 MS/s
+mode. signoff/pending lists them, the open gain margin and the
 offset drift with their reasons.
 
 ## Running it
@@ -153,7 +160,9 @@ signoff/) with
     apt-get update && apt-get install -y make && python3 -m pip install -r requirements.txt && make test
 
 One bench at one corner runs with `signoff sim signoff/bedsha.toml BENCH --corner NAME`. The leaf netlists are
-written from the schematics into build/xschem/ by `make netlists`.
+written from the schematics into build/xschem/ by `make netlists`. The trim register needs Icarus Verilog, Yosys,
+OpenROAD and the OpenROAD flow scripts under `FLOW_HOME`. `make logic` runs its testbenches and `make flow` its
+layout, in build/.
 
 ## Testbenches
 
@@ -169,14 +178,17 @@ written from the schematics into build/xschem/ by `make netlists`.
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
+| logic | trim register in Icarus Verilog: testbench against a reference model, and a reset test (bedsha/logic.py) | failures, unknown_outputs |
+| flow | trim register through the stock OpenROAD flow to detailed route, timed at the slow and fast corners (bedsha/flow.py) | setup and hold slacks, route_violations |
 
 Every bench feeds the inputs and references through 100 ohm and the clocks and trim bits through kit buffers, and
 loads each output with 0.5 pF of cap_cmim. Each bench prints one line that names the leaves it ran extracted and
 those it ran as schematics. The measurements written in Python (bedsha/spectrum.py, held.py, loop.py,
-merge_fingers.py) have their own unit tests in tests/.
+merge_fingers.py, logic.py, flow.py) have their own unit tests in tests/.
 
 ## Documents
 
 doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
 met while designing and the measured thresholds, and doc/cpu_budget.rst the CPU budget of CI. doc/crossings.txt
-and doc/trim_corners.txt are the records of make crossings and make trim-corners.
+and doc/trim_corners.txt are the records of make crossings and make trim-corners. doc/trimreg.rst is the reference
+of the trim register.
