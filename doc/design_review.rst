@@ -93,8 +93,9 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - The DAC is driven only from the trim[4:0] pins, which the chip holds at the production code. The trim
        register is not part of the macro. It will be an optional driver of those pins outside it, reloaded after
        every reset.
-     - The top level has no trim-register pins (spice/bedsha.spice). The register and its reset bench are open in
-       signoff/pending.
+     - The top level has no trim-register pins (spice/bedsha.spice). The register outside the macro takes the fuse
+       code at every reset release, checked by logic_bench and logic_reset and by the planted fault
+       fuse_code_not_reloaded (Trim register, sections Reset and Verification).
    * - P2
      - major
      - The settling row could be signed off on the schematic op-amp, while the requirement is the extracted one. A
