@@ -59,7 +59,7 @@ edges of clk after rst_n goes high and takes the fuse code on the third.
 
 The fuse inputs must be stable on the third edge. Later changes on them are ignored until the next reset. The test
 inputs are ignored up to and including the third edge, and the serial word is cleared in reset. A sample taken
-before the third edge is trimmed with the mid-code, so the chip must start the converter after it (60 ns after
+before the third edge is trimmed with the mid-code, so the chip must start the converter after it (at most 60 ns after
 release at the 20 ns clock).
 
 Serial load
