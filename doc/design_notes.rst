@@ -242,6 +242,85 @@ Trim read failing at slow process and -40 C
    at 125 C. At fast_1p32V_125C the 20 samples were left at 0.42, 0.72 and 1.25 mV. The rows judge typical process
    only, as the specification trims there.
 
+40 MS/s mode
+------------
+
+The pin mode40 selects a second hold capacitor a side and a faster bias for a 40 MS/s range, with phases of
+11.5 ns and 1 ns gaps (the 20 MS/s table scaled to a 25 ns period). The 20 MS/s path is left as it was. This
+entry gives the hand analysis that set the choice, then the failures met while building it.
+
+Circuit
+   Each side has a 0.5 pF cap_cmim (CH40) with its own S1 and S3 (bedsha_bootstrap) on its driven plate and its
+   own S2, S2' and Seq (a second bedsha_bottomplate) on its op-amp plate (x40, y40). A PMOS mode switch (20u by
+   0.13u) joins x40 to x and y40 to y, and is on only in the 40 MS/s mode. In the 20 MS/s mode x and y see only
+   the off mode switch (about 10 fF of junction and overlap against about 160 fF already there), and x40 and y40
+   sit at vcmi through their own S2, which is held on. In the 40 MS/s mode the 1 pF capacitors stay on x and y
+   with their driven plates floating behind S1 and an S3 held open, so each adds only its plate's own load in
+   series with 1 pF. The alternative with CH40 straight on x and y gave 8% more crossover in the 40 MS/s mode,
+   but its floating plate would have added about 28 fF at x in the 20 MS/s mode, three times the mode switch.
+
+Phases
+   The 40 MS/s S1 and S3 and the 20 MS/s S3 get their phases from p1d and p2 through one kit NOR gate and one
+   kit inverter, so each of them is enabled in its own mode only. The 20 MS/s S1, S2 and Seq keep the clock
+   generator's outputs as they were. The 20 MS/s S3 therefore turns on about two gate delays (50 to 100 ps) later
+   than before, which lengthens its non-overlap with S1 and costs the 22 ns settling budget under 0.5%. The
+   40 MS/s S2 and Seq take p1eb and p1qb through a kit OR gate with the inverse of mode40, which holds them on in
+   the 20 MS/s mode.
+
+Required crossover
+   Of the 10 ns from the phi2 edge to the read, clock delay, the gates and S3 turn-on take about 1.1 ns. The outputs
+   are not reset, and an 11.5 ns sample phase lets them decay less than the 24 ns one, so a -FS to +FS step can
+   start 0.5 V a side from its target. Slewing at SR = 2 Id/Cc takes 3 ns at the 20 MS/s current and about 2 ns
+   at 1.5 times that current. About 7 ns remain to settle from 0.5 V to 0.25 mV a side, which is ln(2000) = 7.6
+   time constants. With 60 degrees the decay rate is about 0.75 of the loop crossover in rad/s, so the loop needs
+   about 230 MHz at slow process.
+
+Feedback factor
+   With CH40 = 0.5 pF, the X-node load is the op-amp input and wires (about 160 fF as at 20 MS/s), the 1 pF
+   capacitor's floating plate (about 40 fF in series with 1 pF), and x40 with its own switches and the mode
+   switch (about 30 fF). Beta is 0.5 / (0.5 + 0.23) = 0.68 against 0.86 at 20 MS/s. At the 20 MS/s current the
+   crossover therefore falls to about 0.8 of its value, 89 MHz at slow_1p08V_125C in a scratch AC run of this
+   circuit (117 MHz at 20 MS/s). About 2.6 times that crossover would be needed.
+
+Current factor
+   The loop's crossover is beta gm1 / (2 pi Cc), and Cc is fixed, so only gm1 can move. The bias leaf raises its
+   core current: a second beta-multiplier core, half the size of the first (half the widths, twice the rppd
+   length), is switched in parallel, so every node of the core keeps its voltage and the current rises by exactly
+   1.5 times. The op-amp and the trim DAC both take their currents from the core's mirrors, so the DAC's unit
+   current follows the input pair's density and the 20 MS/s production code still applies. The factor of 1.5 is
+   the largest that the drawn op-amp takes. Scratch AC runs of the 40 MS/s hold loop with the bias scaled by 1, 1.5,
+   2, 3 and 4 (extracted op-amp and DAC, the rest as schematics) gave:
+
+   ================  ==========================  ==========================  ==========================
+   corner            x1.5: crossover, margin     x2: crossover, margin       x3: crossover, margin
+   ================  ==========================  ==========================  ==========================
+   typ_1p20V_27C                                 173 MHz, 66 deg             211 MHz, 61 deg
+   slow_1p08V_m40C   123 MHz, 73 deg             144 MHz, 69 deg
+   slow_1p08V_125C   110 MHz, 67 deg             121 MHz, 60 deg, CM 0.69 V  110 MHz, 43 deg, CM 0.82 V
+   fast_1p32V_125C   171 MHz, 63 deg             191 MHz, 59 deg             177 MHz, 53 deg
+   ================  ==========================  ==========================  ==========================
+
+   The crossover grows far more slowly than the current, because the non-dominant poles are set by fixed
+   capacitances and the phase margin falls below 60 degrees at fast process from twice the current. At slow
+   process and 125 C twice the current moves the output common mode to 0.69 V, out of the second-stage CMFB's
+   range. The 40 MS/s crossover at slow process is then about half of the 230 MHz needed, so the mode does not
+   settle to 0.5 mV in 10 ns with this op-amp. A faster op-amp needs a smaller Cc or a second compensation
+   network switched by the mode, which means redrawing the op-amp.
+
+Slew and power
+   Slewing scales with the current, about 2 ns for 0.5 V a side at 1.5 times the current at slow. The supply
+   current of the hold loop at typical rose from 1.42 mA to an estimated 2.05 mA, and the clock generator,
+   bootstraps and boost capacitors run at twice the rate (about 0.1 mW more), so the 40 MS/s mode should draw
+   about 2.6 mW at typical. The specification's 4 mW limit is the 20 MS/s one. The 40 MS/s row keeps the same
+   4 mW at typical, because the chip's supply budget for the macro does not change with the mode, and that is
+   stricter than the same energy a sample (8 mW).
+
+Noise
+   Sampled 2kT/C with the X-node charge is 2kT/CH (1 + Cx/CH) = 179 uV rms differential at 125 C with
+   CH = 0.5 pF and Cx = 0.23 pF. The op-amp's hold noise grows as 1/beta, from 145 to 163 uV. The total of
+   242 uV gives 63.3 dB SNR for a 354 mV rms sine. That is below the 10-bit converter's own quantization noise
+   (282 uV, 62 dB), so together they give 59.7 dB against 60.5 dB at 20 MS/s.
+
 Testbenches
 -----------
 
