@@ -1,5 +1,6 @@
 """Production offset trim: shorted inputs, offset at two codes, code from the measured step, verified at 27 C,
-then the same code read at -40 and 125 C (skipped with --room-only).
+then the same code read at -40 and 125 C (skipped with --room-only), and with --mode40 read again at -40, 27 and
+125 C in the 40 MS/s mode.
 
 Run as a sign-off command bench: python3 -m bedsha.trim (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR).
 """
@@ -38,6 +39,10 @@ class Result:
     hot: float | None = None
     step_cold: float | None = None
     step_hot: float | None = None
+    room_40: float | None = None
+    cold_40: float | None = None
+    hot_40: float | None = None
+    step_room_40: float | None = None
 
     def figures(self):
         """The figures printed for sign-off, offsets as magnitudes in mV; cold and hot only where they were read."""
@@ -46,6 +51,11 @@ class Result:
         if self.cold is not None:
             figures |= {"offset_cold_mv": 1e3 * abs(self.cold), "offset_hot_mv": 1e3 * abs(self.hot),
                         "step_cold_mv": 1e3 * self.step_cold, "step_hot_mv": 1e3 * self.step_hot}
+        if self.room_40 is not None:
+            offsets = {"room": self.room_40, "cold": self.cold_40, "hot": self.hot_40}
+            figures |= {f"offset_{name}_40_mv": 1e3 * abs(value) for name, value in offsets.items()}
+            figures |= {"offset_40_mv": 1e3 * max(abs(value) for value in offsets.values()),
+                        "step_room_40_mv": 1e3 * self.step_room_40}
         return figures | {"transients": self.transients}
 
 
@@ -70,14 +80,18 @@ def other_code(code):
     return code + 8 if code + 8 <= HIGHEST else code - 8
 
 
-def trim(measure, room_only=False):
-    """measure(temperature, first_code, second_code) -> (offset at first, offset at second), in volts."""
+def trim(measure, room_only=False, mode40=False):
+    """measure(temperature, first_code, second_code) -> (offset at first, offset at second), in volts.
+
+    The code is always found in the 20 MS/s mode. With mode40 it is then read in the 40 MS/s mode, for which
+    measure is called with mode40=True.
+    """
     transients = 0
 
-    def read(temperature, first, second):
+    def read(temperature, first, second, **mode):
         nonlocal transients
         transients += 1
-        offsets = measure(temperature, first, second)
+        offsets = measure(temperature, first, second, **mode)
         if len(offsets) != 2 or not all(isinstance(value, float) and math.isfinite(value) for value in offsets):
             raise TrimError(f"the run at {temperature:g} C with codes {first} and {second} gave {offsets!r}, not two offsets")
         return offsets
@@ -96,13 +110,21 @@ def trim(measure, room_only=False):
             if abs(other) < abs(room):
                 code, room = neighbour, other
 
-    if room_only:
-        return Result(code, pretrim, room, step_room, transients)
+    result = Result(code, pretrim, room, step_room, transients)
     second = other_code(code)
-    cold, cold_other = read(COLD, code, second)
-    hot, hot_other = read(HOT, code, second)
-    return Result(code, pretrim, room, step_room, transients, cold, hot, step_between((code, cold), (second, cold_other)),
-                  step_between((code, hot), (second, hot_other)))
+    if not room_only:
+        cold, cold_other = read(COLD, code, second)
+        hot, hot_other = read(HOT, code, second)
+        result = dataclasses.replace(result, cold=cold, hot=hot, step_cold=step_between((code, cold), (second, cold_other)),
+                                     step_hot=step_between((code, hot), (second, hot_other)))
+
+    if mode40:
+        room_40, room_40_other = read(ROOM, code, second, mode40=True)
+        cold_40, _ = read(COLD, code, second, mode40=True)
+        hot_40, _ = read(HOT, code, second, mode40=True)
+        result = dataclasses.replace(result, room_40=room_40, cold_40=cold_40, hot_40=hot_40,
+                                     step_room_40=step_between((code, room_40), (second, room_40_other)))
+    return dataclasses.replace(result, transients=transients)
 
 
 _OFFSET = re.compile(r"^\s*(offset_first|offset_second)\s*=\s*(\S+)", re.M)
@@ -136,17 +158,22 @@ def unlisted_leaves(netlist, leaves):
     return [path for path in found if path.stem.lower() not in defined]
 
 
-def deck(header, netlist, benches, temperature, first, second, leaves=()):
-    """Three periods with both inputs on one 0.6 V source: first code read in the second hold phase, second code in the third."""
+def deck(header, netlist, benches, temperature, first, second, leaves=(), mode40=False):
+    """150 ns with both inputs on one 0.6 V source: first code read at 97 ns, second at 147 ns.
+
+    That is the second and third hold phase at 20 MS/s, and the fourth and sixth at 40 MS/s, 9.5 ns into each.
+    """
     includes = "".join(f".include {path}\n" for path in leaves)
+    mode = ".param mode40=1\n" if mode40 else ""
+    clocks = "clocks40.inc" if mode40 else "clocks.inc"
     trims = "\n".join(f"vt{place} t{place}_ideal 0 pwl(0 {{vdd * {a}}} 99.5n {{vdd * {a}}} 99.6n {{vdd * {b}}})"
                       for place, (a, b) in enumerate(zip(bits(first), bits(second))))
-    return f"""bedsha production trim, codes {first} and {second} at {temperature:g} C
+    return f"""bedsha production trim, codes {first} and {second} at {temperature:g} C{", 40 MS/s" if mode40 else ""}
 .include {header}
 .include {netlist}
 {includes}.include {benches}/../spice/bedsha.spice
 .include {benches}/macro_fixture.inc
-.include {benches}/clocks.inc
+{mode}.include {benches}/{clocks}
 .temp {temperature:g}
 vsup vdd 0 {{vdd}}
 vsup_bench vdd_bench 0 {{vdd}}
@@ -179,11 +206,11 @@ class Ngspice:
         self.leaves = [path.resolve() for path in unlisted_leaves(self.netlist, leaves)]
         self.count = 0
 
-    def __call__(self, temperature, first, second):
+    def __call__(self, temperature, first, second, mode40=False):
         self.count += 1
-        name = f"trim{self.count}_{temperature:g}C_{first}_{second}".replace("-", "m")
+        name = f"trim{self.count}_{temperature:g}C_{first}_{second}{'_40' if mode40 else ''}".replace("-", "m")
         path = self.folder / f"{name}.sp"
-        path.write_text(deck(self.header, self.netlist, self.benches, temperature, first, second, self.leaves))
+        path.write_text(deck(self.header, self.netlist, self.benches, temperature, first, second, self.leaves, mode40))
         done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True, timeout=1800)
         (self.folder / f"{name}.log").write_text(done.stdout + done.stderr)
         if done.returncode != 0:
@@ -194,6 +221,7 @@ class Ngspice:
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bedsha.trim")
     parser.add_argument("--room-only", action="store_true", help="trim and verify at 27 C, skip the -40 and 125 C reads")
+    parser.add_argument("--mode40", action="store_true", help="read the code found at 20 MS/s in the 40 MS/s mode at -40, 27 and 125 C")
     args = parser.parse_args(argv)
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
@@ -201,7 +229,7 @@ def main(argv=None):
         if not header or not netlist:
             raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the kit header and the cells")
         line = leaves_line(netlist)
-        result = trim(Ngspice(header, netlist, Path("benches"), folder, Path("build/leaves")), args.room_only)
+        result = trim(Ngspice(header, netlist, Path("benches"), folder, Path("build/leaves")), args.room_only, args.mode40)
     except (TrimError, MeasurementError, subprocess.TimeoutExpired) as error:
         print(f"bedsha.trim: {error}", file=sys.stderr)
         return 1

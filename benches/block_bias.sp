@@ -2,7 +2,7 @@ bedsha block_bias: beta-multiplier bias alone, core current and output currents 
 
 vsup vdd 0 {vdd}
 
-xdut vdd 0 iop idac bedsha_bias
+xdut vdd 0 0 iop idac bedsha_bias
 
 * input diodes of the op-amp (ibias) and the trim DAC, each behind a current probe
 viop iop iop_load 0

@@ -12,7 +12,7 @@ vcmo_source vcmo_ideal 0 0.6
 rcmo vcmo_ideal vcmo 100
 
 * the op-amp's bias feeds the DAC diode in the macro; here the bias leaf does
-xbias vdd 0 iop idac bedsha_bias
+xbias vdd 0 0 iop idac bedsha_bias
 rload iop 0 10k
 
 * folding nodes held near their level in the op-amp

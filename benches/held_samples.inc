@@ -1,10 +1,11 @@
-* the held differential output 22 ns into each of the 64 hold phases after the first four periods
+* the held differential output at held_first and every held_period after it, 64 hold phases; the deck sets
+* both with .csparam
 let vdiff = v(voutp) - v(voutn)
 let index = vector(64)
 let vout = vector(64)
 let k = 0
 while k < 64
-  let held = 247n + 50n * k
+  let held = held_first + held_period * k
   meas tran vout_held find vdiff at=$&held
   let vout[k] = vout_held
   let k = k + 1

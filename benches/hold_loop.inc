@@ -24,7 +24,7 @@ xbuf_t2 t2 t2_ideal vdd_bench 0 sg13g2_buf_1
 xbuf_t3 t3 t3_ideal vdd_bench 0 sg13g2_buf_1
 xbuf_t4 t4 t4_ideal vdd_bench 0 sg13g2_buf_1
 
-xbias vdd 0 iop idac bedsha_bias
+xbias vdd 0 0 iop idac bedsha_bias
 xtrim vdd 0 fold_p fold_n vcmi vcmo idac t0 t1 t2 t3 t4 bedsha_trimdac
 xopamp vdd 0 yi xi voutp voutn vcmo iop offb fold_p fold_n cmfb1_out cmfb1_in cmfb2_out cmfb2_in bedsha_opamp
 xs1p vdd 0 off offb vinp lp gs1p bedsha_bootstrap
@@ -34,6 +34,18 @@ xs3n vdd 0 on onb voutn ln gs3n bedsha_bootstrap
 xchp x lp cap_cmim w=25.78u l=25.78u
 xchn y ln cap_cmim w=25.78u l=25.78u
 xbottom vdd 0 x y vcmi offb offb bedsha_bottomplate
+
+* the 40 MS/s capacitors as the 20 MS/s mode leaves them: mode switches open, x40 and y40 at vcmi, plates floating
+xs1p40 vdd 0 off offb vinp lp40 gs1p40 bedsha_bootstrap
+xs1n40 vdd 0 off offb vinn ln40 gs1n40 bedsha_bootstrap
+xs3p40 vdd 0 off offb voutp lp40 gs3p40 bedsha_bootstrap
+xs3n40 vdd 0 off offb voutn ln40 gs3n40 bedsha_bootstrap
+xchp40 x40 lp40 cap_cmim w=18.23u l=18.23u
+xchn40 y40 ln40 cap_cmim w=18.23u l=18.23u
+xbottom40 vdd 0 x40 y40 vcmi off off bedsha_bottomplate
+xmode_x x40 on x vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+xmode_y y40 on y vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
+
 xload_p voutp 0 cap_cmim w=18.2u l=18.2u
 xload_n voutn 0 cap_cmim w=18.2u l=18.2u
 
@@ -42,6 +54,10 @@ xwire_x x 0 cparasitic c=25f
 xwire_y y 0 cparasitic c=25f
 xwire_lp lp 0 cparasitic c=20f
 xwire_ln ln 0 cparasitic c=20f
+xwire_x40 x40 0 cparasitic c=10f
+xwire_y40 y40 0 cparasitic c=10f
+xwire_lp40 lp40 0 cparasitic c=15f
+xwire_ln40 ln40 0 cparasitic c=15f
 xwire_outp voutp 0 cparasitic c=40f
 xwire_outn voutn 0 cparasitic c=40f
 

@@ -1,6 +1,8 @@
 bedsha sfdr: 2.1875 MHz full-scale sine, 7 cycles in 64 samples at 20 MS/s
 
 .param code=16 fin=2.1875meg
+* 22 ns into each hold phase after the first four periods
+.csparam held_first=247n held_period=50n
 .include ../spice/bedsha.spice
 .include leaves.inc
 .include macro_fixture.inc

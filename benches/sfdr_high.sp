@@ -1,6 +1,8 @@
 bedsha sfdr_high: 9.0625 MHz full-scale sine, 29 cycles in 64 samples at 20 MS/s
 
 .param code=16 fin=9.0625meg
+* 22 ns into each hold phase after the first four periods
+.csparam held_first=247n held_period=50n
 .include ../spice/bedsha.spice
 .include leaves.inc
 .include macro_fixture.inc

@@ -150,3 +150,81 @@ def test_missing_leaf_folder_fails(tmp_path):
     netlist.write_text(".subckt bedsha_trimdac a b\n.ends\n")
     with pytest.raises(TrimError, match="no leaf netlists"):
         trim.unlisted_leaves(netlist, tmp_path / "absent")
+
+
+class TwoModePart(Part):
+    """A part whose 40 MS/s mode has its own offset and step, read only when the trim asks for that mode."""
+
+    def __init__(self, offset, offset_40, step_40, drift_40=0.0, **kwargs):
+        super().__init__(offset, **kwargs)
+        self.offset_40, self.step_40, self.drift_40 = offset_40, step_40, drift_40
+
+    def __call__(self, temperature, first, second, mode40=False):
+        self.runs.append((temperature, first, second, mode40))
+        if not mode40:
+            return self.at(temperature, first), self.at(temperature, second)
+        return self.at_40(temperature, first), self.at_40(temperature, second)
+
+    def at_40(self, temperature, code):
+        return self.offset_40 + self.drift_40 * (temperature - 27) / 100 + self.step_40 * (code - 16)
+
+
+def test_mode40_reads_the_20_msps_code_at_three_temperatures():
+    part = TwoModePart(5.6e-3, 5.6e-3, 0.56e-3)
+    result = trim.trim(part, room_only=True, mode40=True)
+    assert result.code == 6
+    assert [run[3] for run in part.runs][-3:] == [True, True, True]
+    assert [run[0] for run in part.runs if run[3]] == [27, -40, 125]
+    assert {run[1] for run in part.runs if run[3]} == {6}
+    assert result.room_40 == pytest.approx(0.0, abs=1e-12)
+    assert result.transients == len(part.runs)
+
+
+def test_mode40_step_twice_as_large_leaves_the_known_offset():
+    part = TwoModePart(5.6e-3, 5.6e-3, 1.12e-3)
+    figures = trim.trim(part, room_only=True, mode40=True).figures()
+    assert figures["trim_code"] == 6
+    assert figures["offset_40_mv"] == pytest.approx(5.6)
+    assert figures["step_room_40_mv"] == pytest.approx(1.12)
+
+
+def test_mode40_step_of_the_other_sign_is_not_hidden():
+    part = TwoModePart(5.6e-3, 5.6e-3, -0.56e-3)
+    figures = trim.trim(part, room_only=True, mode40=True).figures()
+    assert figures["offset_room_40_mv"] == pytest.approx(11.2)
+    assert figures["step_room_40_mv"] == pytest.approx(-0.56)
+
+
+@pytest.mark.parametrize("shift, worst, expected", [(0.2e-3, "hot", 1.18), (-0.2e-3, "cold", 0.87)])
+def test_mode40_worst_offset_is_picked_in_both_orders(shift, worst, expected):
+    part = TwoModePart(5.6e-3, 5.6e-3 + shift, 0.56e-3, drift_40=1.0e-3)
+    figures = trim.trim(part, room_only=True, mode40=True).figures()
+    other = "cold" if worst == "hot" else "hot"
+    assert figures[f"offset_{worst}_40_mv"] > figures[f"offset_{other}_40_mv"]
+    assert figures["offset_40_mv"] == pytest.approx(expected)
+
+
+def test_mode40_missing_read_fails():
+    part = TwoModePart(2e-3, 2e-3, 0.56e-3)
+
+    def measure(temperature, first, second, mode40=False):
+        return (math.nan, 1e-3) if mode40 else part(temperature, first, second)
+
+    with pytest.raises(TrimError, match="not two offsets"):
+        trim.trim(measure, room_only=True, mode40=True)
+
+
+def test_without_mode40_the_40_msps_mode_is_never_read():
+    part = TwoModePart(3e-3, 9e-3, 0.56e-3)
+    figures = trim.trim(part).figures()
+    assert not any(run[3] for run in part.runs)
+    assert not any(name.endswith("_40_mv") for name in figures)
+
+
+def test_mode40_deck_sets_the_mode_and_its_clocks(tmp_path):
+    text = trim.deck(tmp_path / "h", tmp_path / "n", tmp_path / "benches", 27, 16, 24, mode40=True)
+    fixture = text.index("macro_fixture.inc")
+    assert text.index(".param mode40=1") > fixture
+    assert "clocks40.inc" in text and "/clocks.inc" not in text
+    plain = trim.deck(tmp_path / "h", tmp_path / "n", tmp_path / "benches", 27, 16, 24)
+    assert ".param mode40" not in plain and "/clocks.inc" in plain
