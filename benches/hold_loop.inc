@@ -46,6 +46,8 @@ xbottom40 vdd 0 x40 y40 vcmi off off bedsha_bottomplate
 xmode_x x40 on x vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 xmode_y y40 on y vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 
+xreset_n voutp off voutn 0 sg13_lv_nmos w=12u l=0.13u ng=2 m=1
+xreset_p voutp offb voutn vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
 xload_p voutp 0 cap_cmim w=18.2u l=18.2u
 xload_n voutn 0 cap_cmim w=18.2u l=18.2u
 

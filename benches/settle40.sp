@@ -21,6 +21,10 @@ vinn_source inn_ideal 0 pwl(0 {0.6 - previous} 43n {0.6 - previous} 43.1n 0.35)
 rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
+* at slow and -40 C the operating point needs more iterations than ngspice's default and a start near the
+* right state
+.option itl1=2000 itl6=2000
+.nodeset v(voutp)=0.6 v(voutn)=0.6 v(xdut.x)=0.8 v(xdut.y)=0.8 v(xdut.x40)=0.8 v(xdut.y40)=0.8
 .save v(voutp) v(voutn)
 .tran 10p 262.5n 0 20p
 

@@ -48,6 +48,11 @@ xchp40 x40 lp40 cap_cmim w=18.23u l=18.23u
 xchn40 y40 ln40 cap_cmim w=18.23u l=18.23u
 xbottom40 vdd vss x40 y40 vcmi p1eb_40 p1qb_40 bedsha_bottomplate
 
+* output reset in the 40 MS/s sample phase, so that each hold starts near zero and not from the level before;
+* wide, because neither device of the gate conducts well at 0.6 V at slow and -40 C
+xreset_n voutp p1d_40 voutn vss sg13_lv_nmos w=12u l=0.13u ng=2 m=1
+xreset_p voutp p1db_40 voutn vdd sg13_lv_pmos w=24u l=0.13u ng=4 m=1
+
 * mode switches, PMOS because x sits at 0.8 V; off in the 20 MS/s mode, where they add about 10 fF at x and y
 xmode_x x40 modeb x vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1
 xmode_y y40 modeb y vdd sg13_lv_pmos w=20u l=0.13u ng=4 m=1

@@ -57,6 +57,16 @@ left plate to the output on its own side, and the op-amp holds the sampled value
 The trim code must be driven by the chip at all times. Raising the code raises voutp - voutn by about 0.6 mV a
 step at the hold output. Code 16 is mid-range.
 
+### 40 MS/s mode
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| mode40 | input | CMOS | 0 selects the 20 MS/s mode, 1 the 40 MS/s mode: phi1 and phi2 at 40 MHz, 11.5 ns each with 1 ns gaps, output valid 10 ns into phi2 |
+
+With mode40 high the macro holds on a second 0.5 pF capacitor a side, with its own switches, and the bias core
+runs at 1.5 times its current. The trim code found in the 20 MS/s mode is kept. The pin must be tied when not
+used, and the mode must not change while the output is being read.
+
 ## Results
 
 The op-amp and the trim DAC are drawn in Magic (layout/) and run extracted in every bench of the macro, with
