@@ -71,14 +71,36 @@ below. In CI the runs share the cores and each takes longer in wall time.
      - 41
      - 11
      - 450
+   * - bedsha
+     - sfdr40, with the 40 MS/s power (typ, slow -40 C, fast)
+     - 3
+     - 365
+     - 1100
+   * - bedsha
+     - settle40
+     - 4
+     - 82
+     - 330
+   * - bedsha
+     - trim40 (nominal part)
+     - 1
+     - 137
+     - 140
+   * - bedsha
+     - loop40, cmloop40
+     - 8
+     - 10
+     - 80
    * - all
      - make netlists, leaves, layout and merged; unit tests; kit rules
      -
      -
      - 120
 
-The total is about 7,700 CPU seconds (130 CPU-minutes). The sfdr transients are half of it, and one of them,
-at about 8 minutes, is the shortest time that CI can take.
+The total is about 9,350 CPU seconds (156 CPU-minutes). The sfdr transients are half of it, and one of them,
+at about 8 minutes, is the shortest time that CI can take. The 40 MS/s benches add about 1,650 CPU seconds, a
+tenth over the 1,500 planned for them, and no run longer than the sfdr runs. Their seconds come from single
+``signoff sim`` runs with ``-j 1`` on the shared machine, so they may read a little high.
 
 Changed decks
 -------------
@@ -132,9 +154,32 @@ no maximum sets to its print step.
      - 10 ps: 0.0780 mV, twice the time
      - 20 ps
 
+   * - sfdr40, no output reset
+     - typ_1p20V_27C
+     - reltol 1e-5: 83.55 dB, 639 s
+     - reltol 1e-4: 83.94 dB, 339 s
+     - 1e-4
+   * - sfdr40
+     - typ_1p20V_27C
+     - 100 ps: 83.44 dB, 364 s
+     - 200 ps: 78.64 dB, 339 s; no limit: 79.62 dB, 295 s
+     - 100 ps
+   * - power40 (dropped)
+     - typ_1p20V_27C
+     - own deck, 0.7 us: 2.568 mW, 149 s
+     - read from sfdr40: 2.574 mW, no extra run
+     - sfdr40
+
 A 200 ps step saves only a tenth of an sfdr run, since the clock edges and the truncation error set most of the
 steps, so the sfdr decks stay at 100 ps. The held samples are written with nine digits (wrdata), since the third
 harmonic at typical is under 1 uV.
+
+The sfdr40 deck keeps the configuration's reltol of 1e-4, which halves its time, since the 40 MS/s spurs lie
+near -83 dBc, far above the floor that matters against the 60 dB limit. A coarser step lost 4 to 5 dB there
+for a tenth of the time, so the 100 ps step stays. The 40 MS/s transient costs more than half of the 20 MS/s
+one because its edges come twice as often and the macro now holds the second set of switches. It runs at three
+corners, and its run also gives the 40 MS/s power, so the power deck was dropped. The trim40 row runs the
+nominal part, because a mismatch sample costs five or six whole-macro transients (five samples took 750 s).
 
 The trim transient keeps its three periods. Reading the first code in the first hold phase would save a third
 of it, but that reading differed from the second hold phase by up to 300 uV in the same runs, while the

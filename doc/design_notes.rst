@@ -264,8 +264,8 @@ Phases
    kit inverter, so each of them is enabled in its own mode only. The 20 MS/s S1, S2 and Seq keep the clock
    generator's outputs as they were. The 20 MS/s S3 therefore turns on about two gate delays (50 to 100 ps) later
    than before, which lengthens its non-overlap with S1 and costs the 22 ns settling budget under 0.5%. The
-   40 MS/s S2 and Seq take p1eb and p1qb through a kit OR gate with the inverse of mode40, which holds them on in
-   the 20 MS/s mode.
+   40 MS/s S2 and Seq take p1eb and p1qb through a kit AND gate with mode40, which holds them on in the 20 MS/s
+   mode.
 
 Required crossover
    Of the 10 ns from the phi2 edge to the read, clock delay, the gates and S3 turn-on take about 1.1 ns. The outputs
@@ -320,6 +320,73 @@ Noise
    CH = 0.5 pF and Cx = 0.23 pF. The op-amp's hold noise grows as 1/beta, from 145 to 163 uV. The total of
    242 uV gives 63.3 dB SNR for a 354 mV rms sine. That is below the 10-bit converter's own quantization noise
    (282 uV, 62 dB), so together they give 59.7 dB against 60.5 dB at 20 MS/s.
+
+Output reset
+   Each 40 MS/s hold starts from the level that the previous hold left, because an 11.5 ns sample phase lets the
+   outputs decay only 14 to 25% toward their common mode (half or more at 20 MS/s). A transmission gate between
+   voutp and voutn (NMOS 12u, PMOS 24u, both 0.13u) is closed by p1d_40 and p1db_40 during the 40 MS/s sample
+   phase and open in the 20 MS/s mode. Its gates are wide because neither device conducts well at 0.6 V at slow
+   process and -40 C. In the 20 MS/s mode it adds its off capacitance at the outputs.
+
+Settling at 40 MS/s (three attempts)
+   The first landing (bias x1.5, no output reset) left 0.102, 28.25, 1.264 and 0.819 mV at typ_1p20V_27C,
+   slow_1p08V_m40C, slow_1p08V_125C and fast_1p32V_125C (signoff sim of settle40). The outputs still held 75 to
+   86% of the -FS level when the hold began, so a nearly 1 V differential step had to slew, which took until 6.5
+   to 8 ns into the hold at slow process. A full-size second core (bias x2, scratch netlist of the bias leaf)
+   took slow_1p08V_125C to 3.51 mV, with the output common mode at 0.69 V, out of the second-stage CMFB's
+   range. The output reset then brought the step down to 0.5 V. With a 4u/8u gate the outputs reached only
+   -0.11 V at slow and -40 C (2.87 mV, scratch), and with the landed 12u/24u gate -0.04 V. The landed circuit
+   gives 0.0191, 1.78, 0.0047 and 0.794 mV at the four corners. A bias of x1.75 (scratch) gave 0.555 mV at slow
+   and -40 C but moved the output common mode 47 mV off at slow and 125 C, and was not kept.
+
+   The rest at slow and -40 C is the S3 turn-on (about 1.5 ns after the phi2 edge), slewing to about 6.5 ns, and
+   linear settling at about 1 ns a time constant. At fast process and 125 C the output is within 1 mV by 3.5 ns,
+   then a slow component of 0.8 mV peaks near the read time and decays with about 5 ns. Its source is not found
+   yet. The same component is a likely cause of the 20 MS/s settling figure at that corner being twice the
+   others. The row stays open in signoff/pending. The remaining route at slow and -40 C is more slew current
+   without moving the output common mode at slow and 125 C, which needs the op-amp's second-stage CMFB range or a
+   bias factor that falls with temperature.
+
+Operating point of the 40 MS/s decks at slow and -40 C
+   settle40 stopped at slow_1p08V_m40C with "timestep too small" in the operating point. With 2000
+   operating-point iterations (itl1, itl6) it ran. After the output reset was added it stopped again, and a
+   nodeset of the outputs at 0.6 V and of x, y, x40 and y40 at 0.8 V was needed as well. sfdr40 carries the same
+   lines.
+
+Offset left by the 20 MS/s code
+   The trim40 bench finds the code at 20 MS/s and 27 C and reads it in the 40 MS/s mode. Over five mismatch
+   samples at typical (signoff sim of trim40, seeds as signoff draws them) the worst offset was 0.42 mV at 27 C,
+   0.65 mV at -40 C and 2.00 mV at 125 C (sample 5), against 1.5 mV. The step grew from 0.55 to 0.63 mV at
+   20 MS/s to 0.69 to 0.81 mV. Both the step and the untrimmed offset reach the output as 1/beta times their
+   input-referred value, and beta falls from 0.86 to 0.68, so the code still holds at 27 C as planned. The
+   residue at 125 C is the drift of D2 (folding-source length mismatch), which grows with the bias current
+   while gm1 grows less. The row runs the nominal part in CI, and the mismatch case stays open in signoff/pending
+   with D2.
+
+Gain margin at 40 MS/s
+   The 40 MS/s hold loop has 9.1 to 9.8 dB of gain margin at three corners (loop40), against 10 dB. The
+   mechanism is D1's: above the crossover the loop gain flattens near beta gm1/gm7, and the lower beta helps
+   only a little. It stays open with the 20 MS/s row.
+
+20 MS/s figures with the mode in place
+   The 20 MS/s figures were taken at typ_1p20V_27C before the mode was added (commit 3694ee9) and with the final
+   circuit (signoff sim of function, settle and loop; extracted op-amp and DAC, the other leaves as schematics).
+   The loop bench now holds the 40 MS/s capacitors, mode switches and output reset in their 20 MS/s state.
+
+   ===============================  ==========  ==========
+   figure                           before      after
+   ===============================  ==========  ==========
+   function held_error_mv           0.370       0.375
+   settle error_mv, -FS to +FS      0.034372    0.034590
+   settle error_mv, previous 0      0.029607    0.029824
+   loop pm_deg                      67.116      66.926
+   loop ugb_mhz                     158.97      156.87
+   loop gain_margin_db              7.520       7.585
+   ===============================  ==========  ==========
+
+   The changes come from the two gate delays on the 20 MS/s S3, the off mode switches at x and y (about 10 fF
+   each) and the off output reset. The mismatch samples of the loop bench are new draws, because the bias leaf
+   now holds more devices ahead of the op-amp in that bench's netlist.
 
 Testbenches
 -----------

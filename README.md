@@ -64,8 +64,8 @@ step at the hold output. Code 16 is mid-range.
 | mode40 | input | CMOS | 0 selects the 20 MS/s mode, 1 the 40 MS/s mode: phi1 and phi2 at 40 MHz, 11.5 ns each with 1 ns gaps, output valid 10 ns into phi2 |
 
 With mode40 high the macro holds on a second 0.5 pF capacitor a side, with its own switches, and the bias core
-runs at 1.5 times its current. The trim code found in the 20 MS/s mode is kept. The pin must be tied when not
-used, and the mode must not change while the output is being read.
+runs at 1.5 times its current. The outputs are shorted to each other during phi1, so they are valid in phi2
+only. The trim code found in the 20 MS/s mode is kept. The pin must be tied when not used.
 
 ## Results
 
@@ -143,9 +143,10 @@ The drawn blocks:
 Fingers merge only where nets, length and finger width agree, and the layout's dummy devices stay, so the
 merged netlists hold a few more instances than the schematics. Areas are from the two configurations in the CI run above.
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, the trim
-register's logic and flow rows, and the 40 MS/s mode. signoff/pending lists them, the open gain margin and the
-offset drift with their reasons.
+Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, and the trim
+register's logic and flow rows. signoff/pending lists them, the open gain margin and the offset drift with their
+reasons. The 40 MS/s mode's figures are in the design notes (40 MS/s mode), and its open rows (settling, gain
+margin, and the offset that the 20 MS/s code leaves under mismatch) in signoff/pending.
 
 ## Running it
 
@@ -179,6 +180,9 @@ written from the schematics into build/xschem/ by `make netlists`.
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
+| settle40, sfdr40 | as settle and sfdr in the 40 MS/s mode, read 10 ns into phi2; sfdr40 also averages the supply current | error_mv; sfdr_db, thd_db, sndr_db, power_mw |
+| loop40, cmloop40 | as loop and cmloop with the 0.5 pF capacitors, the mode switches closed and the bias at 1.5 times | as loop and cmloop |
+| trim40 | production trim at 20 MS/s and 27 C, then the code read in the 40 MS/s mode at -40, 27 and 125 C | offset_room_40_mv, offset_cold_40_mv, offset_hot_40_mv, offset_40_mv, step_room_40_mv |
 
 Every bench feeds the inputs and references through 100 ohm and the clocks and trim bits through kit buffers, and
 loads each output with 0.5 pF of cap_cmim. Each bench prints one line that names the leaves it ran extracted and
