@@ -100,7 +100,9 @@ below. In CI the runs share the cores and each takes longer in wall time.
 The total is about 9,350 CPU seconds (156 CPU-minutes). The sfdr transients are half of it, and one of them,
 at about 8 minutes, is the shortest time that CI can take. The 40 MS/s benches add about 1,650 CPU seconds, a
 tenth over the 1,500 planned for them, and no run longer than the sfdr runs. Their seconds come from single
-``signoff sim`` runs with ``-j 1`` on the shared machine, so they may read a little high.
+``signoff sim`` runs with ``-j 1`` on the shared machine, so they may read a little high (sfdr40: 367, 416 and
+322 s at typical, slow and -40 C, and fast). The 20 MS/s whole-macro decks also carry the second set of switches
+now, and the function run at typical took 58 s against 53 s.
 
 Changed decks
 -------------

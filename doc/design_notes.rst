@@ -294,7 +294,7 @@ Current factor
    ================  ==========================  ==========================  ==========================
    corner            x1.5: crossover, margin     x2: crossover, margin       x3: crossover, margin
    ================  ==========================  ==========================  ==========================
-   typ_1p20V_27C                                 173 MHz, 66 deg             211 MHz, 61 deg
+   typ_1p20V_27C     149 MHz, 69 deg (loop40)    173 MHz, 66 deg             211 MHz, 61 deg
    slow_1p08V_m40C   123 MHz, 73 deg             144 MHz, 69 deg
    slow_1p08V_125C   110 MHz, 67 deg             121 MHz, 60 deg, CM 0.69 V  110 MHz, 43 deg, CM 0.82 V
    fast_1p32V_125C   171 MHz, 63 deg             191 MHz, 59 deg             177 MHz, 53 deg
@@ -320,6 +320,28 @@ Noise
    CH = 0.5 pF and Cx = 0.23 pF. The op-amp's hold noise grows as 1/beta, from 145 to 163 uV. The total of
    242 uV gives 63.3 dB SNR for a 354 mV rms sine. That is below the 10-bit converter's own quantization noise
    (282 uV, 62 dB), so together they give 59.7 dB against 60.5 dB at 20 MS/s.
+
+Results
+   The 40 MS/s rows with the landed circuit, from ``signoff sim signoff/bedsha.toml BENCH --corner NAME`` on the
+   decks and circuit of commit b63945f, with the op-amp and DAC extracted and the other leaves as schematics.
+   sfdr40 does not run at slow_1p08V_125C (CPU budget). The trim row reads the nominal part.
+
+   ===============================  ======  ===========  ============  ============  ============
+   row                              limit   typ          slow -40 C    slow 125 C    fast 125 C
+   ===============================  ======  ===========  ============  ============  ============
+   settling_40msps (mV)             0.5     0.0191       1.78          0.0047        0.794
+   sfdr_40msps (dB)                 60      83.44        64.00                       67.40
+   phase_margin_40msps (deg)        60      68.72        72.36         66.38         62.58
+   gain_margin_40msps (dB)          10      9.21         9.13          10.77         9.77
+   hold-loop crossover (MHz)                148.8        123.6         110.1         171.7
+   cmfb_first_stage_margin_40msps   45      62.05        67.70         55.06         53.58
+   cmfb_second_stage_margin_40msps  45      55.01        57.03         51.46         53.23
+   offset_trimmed_40msps (mV)       1.5     0.352
+   power_40msps (mW)                4.0     2.574        1.376                       5.230
+   ===============================  ======  ===========  ============  ============  ============
+
+   Power is judged at typical, as at 20 MS/s. The 5.23 mW at fast process, 1.32 V and 125 C is printed for
+   information (20 MS/s: 3.56 mW).
 
 Output reset
    Each 40 MS/s hold starts from the level that the previous hold left, because an 11.5 ns sample phase lets the
@@ -354,14 +376,16 @@ Operating point of the 40 MS/s decks at slow and -40 C
    lines.
 
 Offset left by the 20 MS/s code
-   The trim40 bench finds the code at 20 MS/s and 27 C and reads it in the 40 MS/s mode. Over five mismatch
-   samples at typical (signoff sim of trim40, seeds as signoff draws them) the worst offset was 0.42 mV at 27 C,
-   0.65 mV at -40 C and 2.00 mV at 125 C (sample 5), against 1.5 mV. The step grew from 0.55 to 0.63 mV at
+   The trim40 bench finds the code at 20 MS/s and 27 C and reads it in the 40 MS/s mode at -40, 27 and 125 C.
+   Over five mismatch samples at typical (signoff sim of trim40 with the row at five samples, landed circuit) the
+   worst offset was 0.42 mV at 27 C, 0.64 mV at -40 C and 1.87 mV at 125 C (sample 5), against 1.5 mV. The same
+   run before the output reset was added gave 2.00 mV for that sample. The step grew from 0.55 to 0.63 mV at
    20 MS/s to 0.69 to 0.81 mV. Both the step and the untrimmed offset reach the output as 1/beta times their
    input-referred value, and beta falls from 0.86 to 0.68, so the code still holds at 27 C as planned. The
-   residue at 125 C is the drift of D2 (folding-source length mismatch), which grows with the bias current
-   while gm1 grows less. The row runs the nominal part in CI, and the mismatch case stays open in signoff/pending
-   with D2.
+   residue grows with temperature alone (0.30, 0.51 and 1.87 mV at 27, -40 and 125 C in sample 5), which is the
+   signature of D2 (folding-source length mismatch), whose share grows with the bias current while gm1 grows
+   less. The row runs the nominal part in CI (0.35 mV), and the mismatch case stays open in signoff/pending with
+   D2.
 
 Gain margin at 40 MS/s
    The 40 MS/s hold loop has 9.1 to 9.8 dB of gain margin at three corners (loop40), against 10 dB. The
