@@ -70,12 +70,13 @@ vboost boost_level 0 {0.6 + 0.9 * vdd}
 rboost_p gs3p boost_level 10meg
 rboost_n gs3n boost_level 10meg
 
-* the loop closed at DC: x and y sit 0.2 V above the outputs that they feed back from; 200 Mohm, because
-* ngspice's gmin of 1e-12 S on every node and the gate leakage at 125 C would swamp a 1 Tohm return
+* the loop closed at DC: x and y sit 0.2 V above the outputs that they feed back from; 20 Mohm, because
+* the junction leakage of the open mode switches into their wells at 125 C lifted x by up to 0.2 V through
+* 200 Mohm; the pole with 1 pF lies near 8 kHz, far below the crossover
 vdc_x x_level voutp 0.2
 vdc_y y_level voutn 0.2
-rdc_x x x_level 200meg
-rdc_y y y_level 200meg
+rdc_x x x_level 20meg
+rdc_y y y_level 20meg
 
 * break points, shorts at DC: differential hold loop at the op-amp inputs, each CMFB at its pin pair
 vinj_p xi x dc 0 ac 0

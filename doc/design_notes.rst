@@ -258,6 +258,8 @@ Circuit
    with their driven plates floating behind S1 and an S3 held open, so each adds only its plate's own load in
    series with 1 pF. The alternative with CH40 straight on x and y gave 8% more crossover in the 40 MS/s mode,
    but its floating plate would have added about 28 fF at x in the 20 MS/s mode, three times the mode switch.
+   The mode switch is 20u rather than 10u because the wider one gave 2 degrees more phase margin at fast process
+   and 125 C (62.9 against 60.8 degrees in scratch AC runs at 1.5 times the bias).
 
 Phases
    The 40 MS/s S1 and S3 and the 20 MS/s S3 get their phases from p1d and p2 through one kit NOR gate and one
@@ -375,6 +377,16 @@ Operating point of the 40 MS/s decks at slow and -40 C
    nodeset of the outputs at 0.6 V and of x, y, x40 and y40 at 0.8 V was needed as well. sfdr40 carries the same
    lines.
 
+DC return of the loop benches
+   In the first loop40 runs x sat at 0.95 V instead of 0.8 V at slow process and 125 C, because the junction
+   leakage of the mode switches and of the second S2 and Seq into their wells pulled it up through the 200 Mohm
+   return. Once the open mode switches were added to the 20 MS/s loop bench, x sat at 0.90 V there and at 1.00 V
+   at fast process and 125 C. Both benches now return x and y through 20 Mohm, which puts the pole near 8 kHz
+   (1 pF) and 16 kHz (0.5 pF), and x then sits at 0.80 to 0.85 V at every corner. The margins of the 20 MS/s loop
+   moved by less than 0.4 degrees and 0.2 dB with the return, and only the gain at 1 kHz rose (73.3 to 73.9 dB at
+   typical). The real circuit sets x in every sample phase, where 1 nA of leakage moves it by about 20 uV over a
+   hold phase.
+
 Offset left by the 20 MS/s code
    The trim40 bench finds the code at 20 MS/s and 27 C and reads it in the 40 MS/s mode at -40, 27 and 125 C.
    Over five mismatch samples at typical (signoff sim of trim40 with the row at five samples, landed circuit) the
@@ -408,8 +420,10 @@ Gain margin at 40 MS/s
    loop gain_margin_db              7.520       7.585
    ===============================  ==========  ==========
 
-   The changes come from the two gate delays on the 20 MS/s S3, the off mode switches at x and y (about 10 fF
-   each) and the off output reset. The mismatch samples of the loop bench are new draws, because the bias leaf
+   At the other corners the 20 MS/s loop gave 72.39, 68.64 and 58.88 degrees, 129.7, 116.4 and 185.5 MHz and
+   7.55, 8.95 and 7.84 dB (slow and -40 C, slow and 125 C, fast), against 72.6, 68.8 and 59.0 degrees, 131, 118
+   and 188 MHz and 7.49, 8.87 and 7.78 dB in the CI run of commit 6b7b7e4. The changes come from the two gate
+   delays on the 20 MS/s S3, the off mode switches at x and y (about 10 fF each) and the off output reset. The mismatch samples of the loop bench are new draws, because the bias leaf
    now holds more devices ahead of the op-amp in that bench's netlist.
 
 Testbenches
