@@ -252,6 +252,190 @@ Trim read failing at slow process and -40 C
    at 125 C. At fast_1p32V_125C the 20 samples were left at 0.42, 0.72 and 1.25 mV. The rows judge typical process
    only, as the specification trims there.
 
+40 MS/s mode
+------------
+
+The pin mode40 selects a second hold capacitor a side and a faster bias for a 40 MS/s range, with phases of
+11.5 ns and 1 ns gaps (the 20 MS/s table scaled to a 25 ns period). The 20 MS/s path is left as it was. This
+entry gives the hand analysis that set the choice, then the failures met while building it.
+
+Circuit
+   Each side has a 0.5 pF cap_cmim (CH40) with its own S1 and S3 (bedsha_bootstrap) on its driven plate and its
+   own S2, S2' and Seq (a second bedsha_bottomplate) on its op-amp plate (x40, y40). A PMOS mode switch (20u by
+   0.13u) joins x40 to x and y40 to y, and is on only in the 40 MS/s mode. In the 20 MS/s mode x and y see only
+   the off mode switch (about 10 fF of junction and overlap against about 160 fF already there), and x40 and y40
+   sit at vcmi through their own S2, which is held on. In the 40 MS/s mode the 1 pF capacitors stay on x and y
+   with their driven plates floating behind S1 and an S3 held open, so each adds only its plate's own load in
+   series with 1 pF. The alternative with CH40 straight on x and y gave 8% more crossover in the 40 MS/s mode,
+   but its floating plate would have added about 28 fF at x in the 20 MS/s mode, three times the mode switch.
+   The mode switch is 20u rather than 10u because the wider one gave 2 degrees more phase margin at fast process
+   and 125 C (62.9 against 60.8 degrees in scratch AC runs at 1.5 times the bias).
+
+Phases
+   The 40 MS/s S1 and S3 and the 20 MS/s S3 get their phases from p1d and p2 through one kit NOR gate and one
+   kit inverter, so each of them is enabled in its own mode only. The 20 MS/s S1, S2 and Seq keep the clock
+   generator's outputs as they were. The 20 MS/s S3 therefore turns on about two gate delays (50 to 100 ps) later
+   than before, which lengthens its non-overlap with S1 and costs the 22 ns settling budget under 0.5%. The
+   40 MS/s S2 and Seq take p1eb and p1qb through a kit AND gate with mode40, which holds them on in the 20 MS/s
+   mode.
+
+Required crossover
+   Of the 10 ns from the phi2 edge to the read, clock delay, the gates and S3 turn-on take about 1.1 ns. The outputs
+   are not reset, and an 11.5 ns sample phase lets them decay less than the 24 ns one, so a -FS to +FS step can
+   start 0.5 V a side from its target. Slewing at SR = 2 Id/Cc takes 3 ns at the 20 MS/s current and about 2 ns
+   at 1.5 times that current. About 7 ns remain to settle from 0.5 V to 0.25 mV a side, which is ln(2000) = 7.6
+   time constants. With 60 degrees the decay rate is about 0.75 of the loop crossover in rad/s, so the loop needs
+   about 230 MHz at slow process.
+
+Feedback factor
+   With CH40 = 0.5 pF, the X-node load is the op-amp input and wires (about 160 fF as at 20 MS/s), the 1 pF
+   capacitor's floating plate (about 40 fF in series with 1 pF), and x40 with its own switches and the mode
+   switch (about 30 fF). Beta is 0.5 / (0.5 + 0.23) = 0.68 against 0.86 at 20 MS/s. At the 20 MS/s current the
+   crossover therefore falls to about 0.8 of its value, 89 MHz at slow_1p08V_125C in a scratch AC run of this
+   circuit (117 MHz at 20 MS/s). About 2.6 times that crossover would be needed.
+
+Current factor
+   The loop's crossover is beta gm1 / (2 pi Cc), and Cc is fixed, so only gm1 can move. The bias leaf raises its
+   core current: a second beta-multiplier core, half the size of the first (half the widths, twice the rppd
+   length), is switched in parallel, so every node of the core keeps its voltage and the current rises by exactly
+   1.5 times. The op-amp and the trim DAC both take their currents from the core's mirrors, so the DAC's unit
+   current follows the input pair's density and the 20 MS/s production code still applies. The factor of 1.5 is
+   the largest that the drawn op-amp takes. Scratch AC runs of the 40 MS/s hold loop with the bias scaled by 1, 1.5,
+   2, 3 and 4 (extracted op-amp and DAC, the rest as schematics) gave:
+
+   ================  ==========================  ==========================  ==========================
+   corner            x1.5: crossover, margin     x2: crossover, margin       x3: crossover, margin
+   ================  ==========================  ==========================  ==========================
+   typ_1p20V_27C     149 MHz, 69 deg (loop40)    173 MHz, 66 deg             211 MHz, 61 deg
+   slow_1p08V_m40C   123 MHz, 73 deg             144 MHz, 69 deg
+   slow_1p08V_125C   110 MHz, 67 deg             121 MHz, 60 deg, CM 0.69 V  110 MHz, 43 deg, CM 0.82 V
+   fast_1p32V_125C   171 MHz, 63 deg             191 MHz, 59 deg             177 MHz, 53 deg
+   ================  ==========================  ==========================  ==========================
+
+   The crossover grows far more slowly than the current, because the non-dominant poles are set by fixed
+   capacitances and the phase margin falls below 60 degrees at fast process from twice the current. At slow
+   process and 125 C twice the current moves the output common mode to 0.69 V, out of the second-stage CMFB's
+   range. The 40 MS/s crossover at slow process is then about half of the 230 MHz needed, so the mode does not
+   settle to 0.5 mV in 10 ns with this op-amp. A faster op-amp needs a smaller Cc or a second compensation
+   network switched by the mode, which means redrawing the op-amp.
+
+Slew and power
+   Slewing scales with the current, about 2 ns for 0.5 V a side at 1.5 times the current at slow. The supply
+   current of the hold loop at typical rose from 1.42 mA to an estimated 2.05 mA, and the clock generator,
+   bootstraps and boost capacitors run at twice the rate (about 0.1 mW more), so the 40 MS/s mode should draw
+   about 2.6 mW at typical. The specification's 4 mW limit is the 20 MS/s one. The 40 MS/s row keeps the same
+   4 mW at typical, because the chip's supply budget for the macro does not change with the mode, and that is
+   stricter than the same energy a sample (8 mW).
+
+Noise
+   Sampled 2kT/C with the X-node charge is 2kT/CH (1 + Cx/CH) = 179 uV rms differential at 125 C with
+   CH = 0.5 pF and Cx = 0.23 pF. The op-amp's hold noise grows as 1/beta, from 145 to 163 uV. The total of
+   242 uV gives 63.3 dB SNR for a 354 mV rms sine. That is below the 10-bit converter's own quantization noise
+   (282 uV, 62 dB), so together they give 59.7 dB against 60.5 dB at 20 MS/s.
+
+Results
+   The 40 MS/s rows with the landed circuit, from ``signoff sim signoff/bedsha.toml BENCH --corner NAME`` on the
+   decks and circuit of commit b63945f, with the op-amp and DAC extracted and the other leaves as schematics.
+   sfdr40 does not run at slow_1p08V_125C (CPU budget). The trim row reads the nominal part.
+
+   ===============================  ======  ===========  ============  ============  ============
+   row                              limit   typ          slow -40 C    slow 125 C    fast 125 C
+   ===============================  ======  ===========  ============  ============  ============
+   settling_40msps (mV)             0.5     0.0191       1.78          0.0047        0.794
+   sfdr_40msps (dB)                 60      83.44        64.00                       67.40
+   phase_margin_40msps (deg)        60      68.72        72.36         66.38         62.58
+   gain_margin_40msps (dB)          10      9.21         9.13          10.77         9.77
+   hold-loop crossover (MHz)                148.8        123.6         110.1         171.7
+   cmfb_first_stage_margin_40msps   45      62.05        67.70         55.06         53.58
+   cmfb_second_stage_margin_40msps  45      55.01        57.03         51.46         53.23
+   offset_trimmed_40msps (mV)       1.5     0.352
+   power_40msps (mW)                4.0     2.574        1.376                       5.230
+   ===============================  ======  ===========  ============  ============  ============
+
+   Power is judged at typical, as at 20 MS/s. The 5.23 mW at fast process, 1.32 V and 125 C is printed for
+   information (20 MS/s: 3.56 mW).
+
+Output reset
+   Each 40 MS/s hold starts from the level that the previous hold left, because an 11.5 ns sample phase lets the
+   outputs decay only 14 to 25% toward their common mode (half or more at 20 MS/s). A transmission gate between
+   voutp and voutn (NMOS 12u, PMOS 24u, both 0.13u) is closed by p1d_40 and p1db_40 during the 40 MS/s sample
+   phase and open in the 20 MS/s mode. Its gates are wide because neither device conducts well at 0.6 V at slow
+   process and -40 C. In the 20 MS/s mode it adds its off capacitance at the outputs.
+
+Settling at 40 MS/s (three attempts)
+   The first landing (bias x1.5, no output reset) left 0.102, 28.25, 1.264 and 0.819 mV at typ_1p20V_27C,
+   slow_1p08V_m40C, slow_1p08V_125C and fast_1p32V_125C (signoff sim of settle40). The outputs still held 75 to
+   86% of the -FS level when the hold began, so a nearly 1 V differential step had to slew, which took until 6.5
+   to 8 ns into the hold at slow process. A full-size second core (bias x2, scratch netlist of the bias leaf)
+   took slow_1p08V_125C to 3.51 mV, with the output common mode at 0.69 V, out of the second-stage CMFB's
+   range. The output reset then brought the step down to 0.5 V. With a 4u/8u gate the outputs reached only
+   -0.11 V at slow and -40 C (2.87 mV, scratch), and with the landed 12u/24u gate -0.04 V. The landed circuit
+   gives 0.0191, 1.78, 0.0047 and 0.794 mV at the four corners. A bias of x1.75 (scratch) gave 0.555 mV at slow
+   and -40 C but moved the output common mode 47 mV off at slow and 125 C, and was not kept.
+
+   The rest at slow and -40 C is the S3 turn-on (about 1.5 ns after the phi2 edge), slewing to about 6.5 ns, and
+   linear settling at about 1 ns a time constant. At fast process and 125 C the output is within 1 mV by 3.5 ns,
+   then a slow component of 0.8 mV peaks near the read time and decays with about 5 ns. Its source is not found
+   yet. The same component is a likely cause of the 20 MS/s settling figure at that corner being twice the
+   others. The row stays open in signoff/pending. The remaining route at slow and -40 C is more slew current
+   without moving the output common mode at slow and 125 C, which needs the op-amp's second-stage CMFB range or a
+   bias factor that falls with temperature.
+
+Operating point of the 40 MS/s decks at slow and -40 C
+   settle40 stopped at slow_1p08V_m40C with "timestep too small" in the operating point. With 2000
+   operating-point iterations (itl1, itl6) it ran. After the output reset was added it stopped again, and a
+   nodeset of the outputs at 0.6 V and of x, y, x40 and y40 at 0.8 V was needed as well. sfdr40 carries the same
+   lines.
+
+DC return of the loop benches
+   In the first loop40 runs x sat at 0.95 V instead of 0.8 V at slow process and 125 C, because the junction
+   leakage of the mode switches and of the second S2 and Seq into their wells pulled it up through the 200 Mohm
+   return. Once the open mode switches were added to the 20 MS/s loop bench, x sat at 0.90 V there and at 1.00 V
+   at fast process and 125 C. Both benches now return x and y through 20 Mohm, which puts the pole near 8 kHz
+   (1 pF) and 16 kHz (0.5 pF), and x then sits at 0.80 to 0.85 V at every corner. The margins of the 20 MS/s loop
+   moved by less than 0.4 degrees and 0.2 dB with the return, and only the gain at 1 kHz rose (73.3 to 73.9 dB at
+   typical). The real circuit sets x in every sample phase, where 1 nA of leakage moves it by about 20 uV over a
+   hold phase.
+
+Offset left by the 20 MS/s code
+   The trim40 bench finds the code at 20 MS/s and 27 C and reads it in the 40 MS/s mode at -40, 27 and 125 C.
+   Over five mismatch samples at typical (signoff sim of trim40 with the row at five samples, landed circuit) the
+   worst offset was 0.42 mV at 27 C, 0.64 mV at -40 C and 1.87 mV at 125 C (sample 5), against 1.5 mV. The same
+   run before the output reset was added gave 2.00 mV for that sample. The step grew from 0.55 to 0.63 mV at
+   20 MS/s to 0.69 to 0.81 mV. Both the step and the untrimmed offset reach the output as 1/beta times their
+   input-referred value, and beta falls from 0.86 to 0.68, so the code still holds at 27 C as planned. The
+   residue grows with temperature alone (0.30, 0.51 and 1.87 mV at 27, -40 and 125 C in sample 5), which is the
+   signature of D2 (folding-source length mismatch), whose share grows with the bias current while gm1 grows
+   less. The row runs the nominal part in CI (0.35 mV), and the mismatch case stays open in signoff/pending with
+   D2.
+
+Gain margin at 40 MS/s
+   The 40 MS/s hold loop has 9.1 to 9.8 dB of gain margin at three corners (loop40), against 10 dB. The
+   mechanism is D1's: above the crossover the loop gain flattens near beta gm1/gm7, and the lower beta helps
+   only a little. It stays open with the 20 MS/s row.
+
+20 MS/s figures with the mode in place
+   The 20 MS/s figures were taken at typ_1p20V_27C before the mode was added (commit 3694ee9) and with the final
+   circuit (signoff sim of function, settle and loop; extracted op-amp and DAC, the other leaves as schematics).
+   The loop bench now holds the 40 MS/s capacitors, mode switches and output reset in their 20 MS/s state.
+
+   ===============================  ==========  ==========
+   figure                           before      after
+   ===============================  ==========  ==========
+   function held_error_mv           0.370       0.375
+   settle error_mv, -FS to +FS      0.034372    0.034590
+   settle error_mv, previous 0      0.029607    0.029824
+   loop pm_deg                      67.116      66.926
+   loop ugb_mhz                     158.97      156.87
+   loop gain_margin_db              7.520       7.585
+   ===============================  ==========  ==========
+
+   At the other corners the 20 MS/s loop gave 72.39, 68.64 and 58.88 degrees, 129.7, 116.4 and 185.5 MHz and
+   7.55, 8.95 and 7.84 dB (slow and -40 C, slow and 125 C, fast), against 72.6, 68.8 and 59.0 degrees, 131, 118
+   and 188 MHz and 7.49, 8.87 and 7.78 dB in the CI run of commit 6b7b7e4. The changes come from the two gate
+   delays on the 20 MS/s S3, the off mode switches at x and y (about 10 fF each) and the off output reset. The mismatch samples of the loop bench are new draws, because the bias leaf
+   now holds more devices ahead of the op-amp in that bench's netlist.
+
 Testbenches
 -----------
 

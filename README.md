@@ -58,6 +58,16 @@ left plate to the output on its own side, and the op-amp holds the sampled value
 The trim code must be driven by the chip at all times. Raising the code raises voutp - voutn by about 0.6 mV a
 step at the hold output. Code 16 is mid-range.
 
+### 40 MS/s mode
+
+| Pin | Direction | Level | Description |
+|---|---|---|---|
+| mode40 | input | CMOS | 0 selects the 20 MS/s mode, 1 the 40 MS/s mode: phi1 and phi2 at 40 MHz, 11.5 ns each with 1 ns gaps, output valid 10 ns into phi2 |
+
+With mode40 high the macro holds on a second 0.5 pF capacitor a side, with its own switches, and the bias core
+runs at 1.5 times its current. The outputs are shorted to each other during phi1, so they are valid in phi2
+only. The trim code found in the 20 MS/s mode is kept. The pin must be tied when not used.
+
 ## Results
 
 The op-amp and the trim DAC are drawn in Magic (layout/) and run extracted in every bench of the macro, with
@@ -140,9 +150,10 @@ with 14.61 ns of setup slack at the slow corner and 15.31 ns at the fast one, 0.
 with a 5% derate, and no route violation. These figures come from `signoff sim` of the logic and flow benches at
 commit aaf9394 (Trim register, section Results).
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, and the 40 MS/s
-mode. signoff/pending lists them, the open gain margin and the
-offset drift with their reasons.
+Not yet measured: SNDR and the model's agreement (no behavioural model yet). signoff/pending lists them, the open
+gain margin and the offset drift with their reasons. The 40 MS/s mode's figures are in the design notes (40 MS/s
+mode), and its open rows (settling, gain margin, and the offset that the 20 MS/s code leaves under mismatch) in
+signoff/pending.
 
 ## Running it
 
@@ -181,6 +192,9 @@ layout, in build/.
 | vth | single devices | threshold voltages, for the design notes |
 | logic | trim register in Icarus Verilog: testbench against a reference model, and a reset test (bedsha/logic.py) | failures, unknown_outputs |
 | flow | trim register through the stock OpenROAD flow to detailed route, timed at the slow and fast corners (bedsha/flow.py) | setup and hold slacks, route_violations |
+| settle40, sfdr40 | as settle and sfdr in the 40 MS/s mode, read 10 ns into phi2; sfdr40 also averages the supply current | error_mv; sfdr_db, thd_db, sndr_db, power_mw |
+| loop40, cmloop40 | as loop and cmloop with the 0.5 pF capacitors, the mode switches closed and the bias at 1.5 times | as loop and cmloop |
+| trim40 | production trim at 20 MS/s and 27 C, then the code read in the 40 MS/s mode at -40, 27 and 125 C | offset_room_40_mv, offset_cold_40_mv, offset_hot_40_mv, offset_40_mv, step_room_40_mv |
 
 Every bench feeds the inputs and references through 100 ohm and the clocks and trim bits through kit buffers, and
 loads each output with 0.5 pF of cap_cmim. Each bench prints one line that names the leaves it ran extracted and
