@@ -336,20 +336,21 @@ Noise
 Results
    The 40 MS/s rows with the landed circuit, from ``signoff sim signoff/bedsha.toml BENCH --corner NAME`` on the
    decks and circuit of commit b63945f, with the op-amp and DAC extracted and the other leaves as schematics.
-   sfdr40 does not run at slow_1p08V_125C (CPU budget). The trim row reads the nominal part.
+   sfdr40 at slow_1p08V_125C was run later on the same circuit, at commit 3e8a551. The trim row reads the
+   nominal part.
 
    ===============================  ======  ===========  ============  ============  ============
    row                              limit   typ          slow -40 C    slow 125 C    fast 125 C
    ===============================  ======  ===========  ============  ============  ============
    settling_40msps (mV)             0.5     0.0191       1.78          0.0047        0.794
-   sfdr_40msps (dB)                 60      83.44        64.00                       67.40
+   sfdr_40msps (dB)                 60      83.44        64.00         77.34         67.40
    phase_margin_40msps (deg)        60      68.72        72.36         66.38         62.58
    gain_margin_40msps (dB)          10      9.21         9.13          10.77         9.77
    hold-loop crossover (MHz)                148.8        123.6         110.1         171.7
    cmfb_first_stage_margin_40msps   45      62.05        67.70         55.06         53.58
    cmfb_second_stage_margin_40msps  45      55.01        57.03         51.46         53.23
    offset_trimmed_40msps (mV)       1.5     0.352
-   power_40msps (mW)                4.0     2.574        1.376                       5.230
+   power_40msps (mW)                4.0     2.574        1.376         2.295         5.230
    ===============================  ======  ===========  ============  ============  ============
 
    Power is judged at typical, as at 20 MS/s. The 5.23 mW at fast process, 1.32 V and 125 C is printed for
