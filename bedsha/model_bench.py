@@ -35,6 +35,9 @@ SFDR_SETTLE_PERIODS = 4
 # levels follow a de Bruijn sequence, so that every ordered pair of them meets once as previous and next level
 STAIR_SYMBOLS = (-0.5, -0.3, -0.1, 0.1, 0.3, 0.5)
 STAIR_PERIOD = 85e-9
+# the phase edges sit 13 ps late: on the 50 ps grid, rounding put two breakpoints together at 2463.95 ns and
+# ngspice stopped there with timestep too small
+STAIR_SHIFT = 13e-12
 STAIR_READS = (14e-9, 18e-9, 22e-9)
 STAIR_FINAL = (70e-9, 83e-9)
 STAIR_CHANGE = 50e-9
@@ -173,8 +176,8 @@ class Decks:
         return self._head("bedsha model bench: level staircase with stretched holds") + f"""
 .param code=16
 {self._macro()}{self._inc('trim_code.inc')}
-vphi1 phi1_ideal 0 pulse({{vdd}} 0 23.95n 0.1n 0.1n {(STAIR_PERIOD - 24.1e-9) * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
-vphi2 phi2_ideal 0 pulse(0 {{vdd}} 24.95n 0.1n 0.1n {high * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
+vphi1 phi1_ideal 0 pulse({{vdd}} 0 {(23.95e-9 + STAIR_SHIFT) * 1e9:.6g}n 0.1n 0.1n {(STAIR_PERIOD - 24.1e-9) * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
+vphi2 phi2_ideal 0 pulse(0 {{vdd}} {(24.95e-9 + STAIR_SHIFT) * 1e9:.6g}n 0.1n 0.1n {high * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
 vinp_source inp_ideal 0 pwl({source(1)})
 vinn_source inn_ideal 0 pwl({source(-1)})
 rinp inp_ideal vinp 100
@@ -212,7 +215,7 @@ wrdata staircase.txt vout p2
 {self._hold_loop()}
 {self._inc('trim_code.inc')}
 * the input error is a few hundred uV beside 0.8 V, so the operating points are solved far below reltol
-.options itl1=2000 itl6=2000 reltol=1e-9 abstol=1e-15 vntol=1e-12
+.options itl1=2000 itl6=2000 reltol=1e-7 abstol=1e-14 vntol=1e-10
 
 .control
 set numdgt=15
@@ -396,10 +399,12 @@ def fit_staircase(times, output, phase, error, beta):
             raise BenchError(f"staircase period {period} moves {np.ptp(output[window]) * 1e6:.3g} uV over its final window")
         starts.append(float(at(times, output, edges[period] - 0.1e-9)))
         finals.append(final)
-        residues.append([float(at(times, output, begin + HOLD_EDGE + read)) - final for read in STAIR_READS])
+        residues.append([float(at(times, output, begin + HOLD_EDGE + STAIR_SHIFT + read)) - final
+                         for read in STAIR_READS])
 
         # slew rate and linear decay from the waveform's first nanoseconds
-        hold = (times >= begin + HOLD_EDGE) & (times <= begin + HOLD_EDGE + 20e-9)
+        edge = begin + HOLD_EDGE + STAIR_SHIFT
+        hold = (times >= edge) & (times <= edge + 20e-9)
         t, v = times[hold], output[hold]
         step = final - starts[-1]
         if period and abs(step) > 0.35:
@@ -407,7 +412,7 @@ def fit_staircase(times, output, phase, error, beta):
             left = np.abs(v - final) / abs(step)
             first, second = (t[np.nonzero(left > limit)[0][-1]] for limit in (1e-2, 1e-3))
             taus.append((second - first) / math.log(10))
-            reached.append((second - begin - HOLD_EDGE, abs(step)))
+            reached.append((second - edge, abs(step)))
     starts, finals, residues = np.array(starts), np.array(finals), np.array(residues)
     if len(slews) < 4:
         raise BenchError(f"the staircase holds {len(slews)} steps above 0.35 V, too few for the slew rate")
