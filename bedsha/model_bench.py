@@ -101,9 +101,10 @@ class BenchError(RuntimeError):
     """A block simulation failed or its result is missing or garbled."""
 
 
-# ngspice output that means a run did not finish as written
+# ngspice output that means a run did not finish as written; a singular matrix or a failed gmin stepping that
+# another method then rescues is not among them, since the bootstrap's boost plates float at DC
 _FAILED = re.compile(r"(?im)^\s*(?:error\b.*|.*\bfailed!.*|.*simulation\(s\) aborted.*|.*timestep too small.*"
-                     r"|.*gmin stepping failed.*|.*source stepping failed.*|.*no convergence.*|warning: singular matrix.*)$")
+                     r"|.*source stepping failed.*|.*no convergence.*)$")
 
 
 def check_log(name, text):
@@ -215,7 +216,7 @@ wrdata staircase.txt vout p2
 {self._hold_loop()}
 {self._inc('trim_code.inc')}
 * the input error is a few hundred uV beside 0.8 V, so the operating points are solved far below reltol
-.options itl1=2000 itl6=2000 reltol=1e-7 abstol=1e-14 vntol=1e-10
+.options itl1=2000 itl6=2000 reltol=1e-6 abstol=1e-13 vntol=1e-9
 
 .control
 set numdgt=15

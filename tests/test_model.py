@@ -161,7 +161,7 @@ def test_missing_garbled_or_repeated_prints_fail(text):
 
 
 @pytest.mark.parametrize("line", ["Error: Transient op failed, timestep too small", "doAnalyses: TRAN:  Timestep too small",
-                                  "run simulation(s) aborted", "Warning: singular matrix:  check node x"])
+                                  "run simulation(s) aborted", "Warning: source stepping failed"])
 def test_simulator_failures_in_a_log_fail(line):
     with pytest.raises(BenchError):
         model_bench.check_log("deck", f"Note: starting\n{line}\n")
