@@ -22,6 +22,16 @@ below. In CI the runs share the cores and each takes longer in wall time.
      - s a run
      - CPU s
    * - bedsha
+     - model (block decks and two sfdr transients a corner)
+     - 4
+     - 1370
+     - 5500
+   * - bedsha
+     - fault boost_capacitor_tenth (model, 4 corners)
+     - 4
+     - 1370
+     - 5500
+   * - bedsha
      - trim (20 samples, -40, 27 and 125 C)
      - 86
      - 11
@@ -77,8 +87,37 @@ below. In CI the runs share the cores and each takes longer in wall time.
      -
      - 120
 
-The total is about 7,700 CPU seconds (130 CPU-minutes). The sfdr transients are half of it, and one of them,
-at about 8 minutes, is the shortest time that CI can take.
+Without the model bench the total is about 7,700 CPU seconds (130 CPU-minutes). The model bench and its fault
+add about 11,000, for about 18,700 CPU seconds (310 CPU-minutes), more than the 240 that 30 minutes on 8 cores
+allow. The sfdr transients, the model bench's included, are two thirds of it, and one of them, at about 8
+minutes, is the shortest time that CI can take.
+
+The model bench runs six ngspice processes a corner, at most three at once. Two of them are the sfdr deck at full
+and half amplitude (each about 480 CPU seconds at typical), and the third slot takes the staircase (about 300),
+the noise deck (50), the gain deck (35) and the tracking deck (5). A corner took 436 to 534 s of wall time on
+the shared machine, with other runs beside it:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - CPU s
+     - Wall s
+   * - typ_1p20V_27C
+     - 1432
+     - 501
+   * - slow_1p08V_m40C
+     - 1332
+     - 462
+   * - slow_1p08V_125C
+     - 1240
+     - 436
+   * - fast_1p32V_125C
+     - 1462
+     - 534
+
+The half-amplitude transient shows the floor at the cost of a second sfdr run. A convergence pair would cost more,
+since the finer run (20 ps) takes 929 s against 500 s. No cheaper way to show the floor was found.
 
 Changed decks
 -------------

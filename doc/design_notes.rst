@@ -242,6 +242,46 @@ Trim read failing at slow process and -40 C
    at 125 C. At fast_1p32V_125C the 20 samples were left at 0.42, 0.72 and 1.25 mV. The rows judge typical process
    only, as the specification trims there.
 
+Behavioural model
+-----------------
+
+Slow settling tail at the read time
+   The plan expected the held value 22 ns into hold to be set by the hold loop's linear settling after about 13
+   time constants. The model bench's staircase (whole macro, holds stretched to 59 ns) shows the loop's own residue
+   gone by 14 ns (tau 1.17 ns at typical), followed by a slow tail of 0 to 40 uV that decays with about 13 ns and
+   is still 0 to 30 uV at the read time. Its size follows the settled level more than the step, with second- and
+   third-order terms (at typical it is 0.02, 11.9 and 28.7 uV at -0.5, 0 and +0.5 V held twice). The model carries
+   it as a cubic in level and step (settling_tail), fitted over the 37 level pairs of the staircase with 0.3 uV rms
+   left. A fit in the level alone, from a first staircase of 19 levels, put the model's SFDR at typical 8 dB under
+   the transistor figure, because the level and the previous level are far more tightly
+   tied in a 2.19 MHz sine than in a staircase. Run: signoff sim of model at typ_1p20V_27C.
+
+Largest spur at typical is the second harmonic
+   In the model bench's transient at typical (the sfdr deck, samples at full precision) the largest spur is the
+   second harmonic at 1.45 uV, with the third at 0.23 uV. At half amplitude the second harmonic falls to 0.51 uV
+   against 0.36 uV for a pure square law, which puts the transient's own floor at that bin at 0.15 uV, 19.7 dB
+   under the spur. A fully differential circuit makes even harmonics only from asymmetry, and the DAC at code 16
+   and the extracted layout are not symmetric. The cause has not been traced further.
+
+Model agreement at typical
+   The model's SFDR at typical is 105.8 dB against 110.7 dB for the transistors (4.97 dB apart, against 3 dB).
+   The model's third harmonic is 2.57 uV against 0.23 uV. It comes in equal parts from the settled levels of the
+   staircase (1.34 uV, static) and the slow tail (1.26 uV), whose cubic terms add in the model. Both come from the
+   same staircase deck, which shows the cubic in the settled level at the end of a 59 ns hold. The sine's samples
+   at 22 ns do not show it, so either the tail cancels the settled level's cubic in a way that the fit in level
+   and step does not hold, or the settled level after 59 ns still carries a slower part. A staircase with the
+   normal 24 ns holds, each level held for several periods, would read the level at 22 ns in the same state as the
+   sine. It was not run. Run: signoff sim of model at typ_1p20V_27C.
+
+Slow ringing at fast and 125 C
+   At fast_1p32V_125C the staircase's output still rings 45 ns into the stretched hold, with a period of about
+   45 ns and up to 23 uV peak to peak over the final window (signoff sim of model at fast_1p32V_125C). The bench
+   first stopped there, since it required 20 uV, and now allows 50 uV, because the model's held value at 22 ns is
+   the staircase's read whatever the final, and only its split between settled level and tail depends on it. The
+   tail at the read time is then -42, 8 and 59 uV at -0.5, 0 and +0.5 V, and the model's third harmonic is 16.9 uV
+   against 3.88 uV for the transistors (model_agreement 12.8 dB). A ringing of that period carries more than the
+   previous sample, which the model's tail, a function of level and step, can't hold.
+
 Testbenches
 -----------
 
@@ -266,3 +306,16 @@ Second state of the hold loop
    With the first cut of the op-amp and the loop closed only at DC, the hold loop had a second operating point with
    the input pair off and the outputs near 0.12 V. A nodeset alone did not hold ngspice off it, since the solver fell
    back to gmin stepping. The second cut removed the state (see the op-amp notes). The nodeset is kept.
+
+Breakpoint rounding in the staircase deck
+   The model bench's staircase (85 ns periods, phase edges on a 50 ps grid) stopped at typical with "timestep too
+   small" at 2463.95 ns, the falling edge of phi2 in the 29th period, with a time step of 1.25e-22 s. A looser
+   abstol (1e-12) stopped at the same point, and edges moved 13 ps later ran through (297 s). The staircase's edges
+   are placed 13 ps off the grid.
+
+Operating points of the gain deck
+   The model bench's gain deck solves 12 operating points of the hold configuration. At reltol 1e-9 (vntol 1e-12)
+   the first one failed at typical, and at reltol 1e-7 the point at -0.5 V failed at slow_1p08V_125C after every
+   stepping method, where the output near 0.85 V takes the second stage's load to the edge of saturation. At reltol
+   1e-6 every point converges, and the input errors of the first four points agree with the 1e-7 run within
+   0.2 nV.

@@ -1,0 +1,333 @@
+Behavioural model
+=================
+
+The behavioural model (bedsha/model.py) computes each held sample of bedsha from the input at its sampling
+instant. Every parameter comes from a block simulation that the model bench (bedsha/model_bench.py, bench
+``model``) runs at the same corner on the sign-off header and netlist, with the op-amp and the trim DAC
+extracted as in every bench of the macro. The same bench runs the whole-macro SFDR transient that the model is
+compared with. Voltages are differential unless a side is named.
+
+Equations
+---------
+
+Each side is sampled through its bootstrapped switch S1 and the 100 ohm source into CH, so the level on CH lags
+the input at the sampling instant by the series resistance times CH:
+
+.. math::
+
+   v_{s} = \bigl[v_p - (R_s + R_{on}(v_p))\,C_H\,\dot v_p\bigr] - \bigl[v_n - (R_s + R_{on}(v_n))\,C_H\,\dot v_n\bigr]
+
+The switches leave a residue of charge injection as they open, a cubic in the sampled level:
+
+.. math::
+
+   q = v_s + r_{ci}(v_s)
+
+In hold, the op-amp needs an input error e(v) to hold its output at v, so the settled output solves
+
+.. math::
+
+   v_f = q + e(v_f)/\beta, \qquad A = -1/e'(0)
+
+The production trim removes the offset (the settled output at q = r_ci(0)) to within the corner's step Δ, so
+the settled output is shifted by o - Δ round(o/Δ) - o.
+
+The outputs are not reset in the sample phase. Hold starts from m times the previous settled output, slews at SR
+and then settles linearly with tau, and is read t_r = 22 ns after the hold edge:
+
+.. math::
+
+   s = v_f - m\,v_{f,prev}, \qquad t_{slew} = \max(|s| - SR\,\tau, 0)/SR
+
+.. math::
+
+   r_{loop} = \operatorname{sign}(s)\,\min(|s|, SR\,\tau)\,e^{-(t_r - t_d - t_{slew})/\tau}
+
+A slow part of settling, with a time constant near 13 ns at typical, is still present at the read time (design
+notes, slow settling tail). It is carried as a cubic in the settled level and the step:
+
+.. math::
+
+   r_{tail} = \sum_{i=0}^{3}\sum_{j=0}^{i} c_{ij}\,v_f^{\,i-j}\,s^{\,j}
+
+The held sample is v_f - r_loop - r_tail plus Gaussian noise with the sampled and hold-phase noise estimates
+(sigma_s and sigma_h), drawn by numpy's default generator with seed 1. The SFDR figures leave the noise out,
+since the transistor transient has none.
+
+Each term is one function of the model, named after it:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 38
+
+   * - Function
+     - Term
+     - Parameters
+   * - bootstrap_tracking
+     - lag of the sampled level through the switch
+     - Ron(v) (quadratic), Rs, CH
+   * - charge_injection
+     - residue of the opening switches
+     - r_ci (cubic)
+   * - finite_gain
+     - settled output with the op-amp's input error
+     - e(v) (degree 5), A, beta
+   * - trim_quantization
+     - offset left by the production trim
+     - Δ
+   * - settling
+     - slewing and linear settling from the previous level
+     - SR, tau, t_d, m
+   * - settling_tail
+     - slow settling left at the read time
+     - c_ij (ten coefficients)
+   * - noise
+     - sampled and op-amp noise
+     - sigma_s, sigma_h
+
+Block simulations
+-----------------
+
+The bench writes each deck into its run folder with ``.include`` of $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs
+at most three ngspice processes at once on one thread each, and exits non-zero with no figure when a run fails,
+prints an ngspice error or leaves a result missing or garbled.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 44 42
+
+   * - Deck
+     - Circuit and analysis
+     - Parameters
+   * - gain
+     - hold configuration of the loop bench (op-amp, S3, CH, load, DAC, bias), closed at DC through its return
+       sources; an operating point at each of 11 output levels from -0.5 to +0.5 V, and one at code 17
+     - e(v), A, Δ (from the error shift between codes 16 and 17, divided by beta)
+   * - staircase
+     - whole macro, 38 periods of 85 ns whose holds are stretched to 59 ns; the input levels (-0.5 to +0.5 V in six
+       steps) follow a de Bruijn sequence, so that every ordered pair of levels occurs once
+     - m, SR, tau, t_d, c_ij, r_ci (settled level at 45 to 58 ns into hold less the finite-gain term)
+   * - tracking
+     - one bootstrapped switch clocked as in the sample phase, 100 ohm source, CH to a 0.8 V far plate through
+       100 ohm; the source is a triangle from 0.35 to 0.85 V at the sine's largest slope (3.44 V/us)
+     - Ron(v), from the lag of the capacitor voltage behind the source
+   * - noise
+     - the noise bench's deck (sample and hold configurations, .noise)
+     - sigma_s, sigma_h (estimates)
+   * - transient_full, transient_half
+     - the sfdr bench's deck at 0.25 and 0.125 V a side, the whole output waveform written with 16 digits
+     - the transistor SFDR and its floor
+
+Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the settled
+level's error is split between finite_gain and charge_injection, since r_ci is fitted to what finite_gain leaves.
+
+Figures and the floor
+---------------------
+
+The bench prints the model's SNDR over 4096 samples with 449 cycles (2.1924 MHz) and its noise, the model's SFDR
+over 64 samples with 7 cycles (2.1875 MHz) without noise, and the transistor SFDR from 64 held samples read 22 ns
+into each hold phase of the full-amplitude transient. It also prints HD2, HD3 and HD5 of both, the model's HD3 at
+9.0625 MHz and the HD3 of each group of terms alone (static: injection, gain and trim; tracking; settling and
+tail).
+
+The floor of the transient is read at the bin of its largest spur. For a spur of harmonic order k, the
+half-amplitude run must hold the full run's harmonic scaled by 2^-k at that bin, with the same phase. What the
+half run holds beyond that is taken as the transient's own floor (transistor_floor_uv). sfdr_error_db, the
+magnitude of the difference between the model and transistor SFDR, is printed only where the spur is at least
+10 dB above that floor (transistor_floor_margin_db), so the row model_agreement fails where the floor is not
+shown.
+
+Results
+-------
+
+The figures below come from ``signoff sim signoff/bedsha.toml model --corner NAME``, with the op-amp and the DAC
+extracted and the other leaves as schematics: typ_1p20V_27C at commit a7cca5f, both slow corners at commit
+1b36040 and fast_1p32V_125C at commit 6dc7168. The later commits changed only the gain deck's tolerance (at
+slow_1p08V_125C its input errors moved by less than 0.2 nV) and the staircase's final-window check. Harmonics are in uV of the 0.5 V
+differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure
+     - typ_1p20V_27C
+     - slow_1p08V_m40C
+     - slow_1p08V_125C
+     - fast_1p32V_125C
+   * - SNDR, model with noise (dB)
+     - 60.76
+     - 62.29
+     - 60.28
+     - 58.98
+   * - SFDR, model (dB)
+     - 105.8
+     - 110.2
+     - 97.51
+     - 89.42
+   * - SFDR, transistors (dB)
+     - 110.7
+     - 107.9
+     - 99.01
+     - 102.2
+   * - sfdr_error_db (dB)
+     - 4.97
+     - 2.33
+     - 1.49
+     - 12.78
+   * - order of the transistors' largest spur
+     - 2
+     - 3
+     - 3
+     - 3
+   * - floor of the transient at that bin (uV)
+     - 0.15
+     - 0.525
+     - 0.183
+     - 0.232
+   * - spur above the floor (dB)
+     - 19.71
+     - 11.73
+     - 29.73
+     - 24.47
+   * - HD2, model (uV)
+     - 2.25
+     - 1.04
+     - 1.48
+     - 1.45
+   * - HD2, transistors (uV)
+     - 1.45
+     - 1.24
+     - 1.61
+     - 0.577
+   * - HD3, model (uV)
+     - 2.57
+     - 1.55
+     - 6.65
+     - 16.90
+   * - HD3, transistors (uV)
+     - 0.227
+     - 2.02
+     - 5.6
+     - 3.88
+   * - HD3, transistors at half amplitude (uV)
+     - 0.0353
+     - 0.608
+     - 0.518
+     - 0.254
+   * - HD5, model (uV)
+     - 0.0365
+     - 0.0446
+     - 0.646
+     - 0.934
+   * - HD5, transistors (uV)
+     - 0.0421
+     - 0.589
+     - 0.425
+     - 0.376
+   * - HD3 of the static terms alone (uV)
+     - 1.34
+     - 0.761
+     - 5.68
+     - 6.59
+   * - HD3 of tracking alone (uV)
+     - 0.0736
+     - 1.11
+     - 0.555
+     - 0.645
+   * - HD3 of settling and tail alone (uV)
+     - 1.26
+     - 0.589
+     - 1.07
+     - 10.34
+   * - SFDR, model at 9.0625 MHz (dB)
+     - 100.4
+     - 99.18
+     - 95.18
+     - 87.61
+   * - HD3, model at 9.0625 MHz (uV)
+     - 3.63
+     - 5.49
+     - 8.71
+     - 20.82
+
+sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.98 dB), where the hold-phase
+noise estimate is largest. model_agreement is met at both slow corners and missed at typ_1p20V_27C and
+fast_1p32V_125C (signoff/pending).
+
+At slow_1p08V_125C the transistors' spur is a third harmonic of 5.60 uV that falls to 0.52 uV at half amplitude,
+close to the 0.70 uV of a pure cubic, and the model puts 5.68 of its 6.65 uV in the static terms, so the
+mechanism is static there. At slow_1p08V_m40C the model's third harmonic rises from 1.55 to 5.49 uV between 2.19
+and 9.06 MHz, with tracking its largest part, so the mechanism is dynamic. At typ_1p20V_27C the transistors' spur is the second
+harmonic. At fast_1p32V_125C the model's third harmonic is more than four times the transistors', mostly from the
+slow tail, whose ringing the stretched staircase does not read in the state of a 20 MS/s sine.
+
+At slow_1p08V_m40C the half-amplitude run holds 0.61 uV of third harmonic against 0.25 uV for a pure cubic, so the
+floor estimate (0.52 uV, 11.7 dB under the spur) includes part of the dynamic harmonic, which does not scale as a
+cube. The estimate errs on the side of a higher floor.
+
+The parameters that the block decks gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Parameter
+     - typ_1p20V_27C
+     - slow_1p08V_m40C
+     - slow_1p08V_125C
+     - fast_1p32V_125C
+   * - A (dB)
+     - 73.90
+     - 76.49
+     - 67.86
+     - 69.79
+   * - e(v) at -0.5, 0 and +0.5 V (uV)
+     - 350.8, 246.2, 141.6
+     - 307.2, 228.9, 150.6
+     - 425.5, 205.1, -15.2
+     - 423.9, 244.1, 64.2
+   * - SR (V/us)
+     - 415
+     - 288
+     - 242
+     - 468
+   * - tau (ns)
+     - 1.17
+     - 1.39
+     - 1.48
+     - 0.78
+   * - t_d (ns)
+     - 1.32
+     - 3.73
+     - 1.12
+     - 1.63
+   * - m
+     - 0.315
+     - 0.517
+     - 0.434
+     - 0.185
+   * - tail at -0.5, 0 and +0.5 V held twice (uV)
+     - 0.0, 11.9, 28.7
+     - 5.9, 13.5, 21.1
+     - 5.5, 14.9, 25.9
+     - -42.5, 7.7, 58.9
+   * - Ron at 0.35, 0.6 and 0.85 V (ohm)
+     - 84.8, 90.3, 96.0
+     - 136.0, 148.6, 162.6
+     - 153.3, 163.8, 175.0
+     - 58.2, 61.3, 63.5
+   * - Δ (mV)
+     - 0.573
+     - 0.532
+     - 0.477
+     - 0.568
+   * - sigma_s and sigma_h, estimates (uV)
+     - 113.7, 305.7
+     - 96.1, 256.0
+     - 125.1, 321.0
+     - 135.0, 377.1
+
+
+The transistor transient at 9.0625 MHz is not part of the bench. The mechanism of each corner is read from the
+model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.

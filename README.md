@@ -133,8 +133,9 @@ The drawn blocks:
 Fingers merge only where nets, length and finger width agree, and the layout's dummy devices stay, so the
 merged netlists hold a few more instances than the schematics. Areas are from the two configurations in the CI run above.
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet), the noise estimates, the trim
-register's logic and flow rows, and the 40 MS/s mode. signoff/pending lists them, the open gain margin and the
+The behavioural model, its figures at the four corners and the block simulations behind its parameters are
+described in doc/model.rst. Not yet measured: the trim register's logic and flow rows, and the 40 MS/s mode.
+signoff/pending lists them, the open gain margin, the model's agreement at the corners where it misses and the
 offset drift with their reasons.
 
 ## Running it
@@ -166,6 +167,7 @@ written from the schematics into build/xschem/ by `make netlists`.
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
+| model | block decks for the model's parameters (bedsha/model_bench.py), the model, and the sfdr deck at full and half amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor, sfdr_error_db |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
@@ -177,6 +179,6 @@ merge_fingers.py) have their own unit tests in tests/.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
+doc/model.rst describes the behavioural model, doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
 met while designing and the measured thresholds, and doc/cpu_budget.rst the CPU budget of CI. doc/crossings.txt
 and doc/trim_corners.txt are the records of make crossings and make trim-corners.
