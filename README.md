@@ -179,6 +179,7 @@ merge_fingers.py) have their own unit tests in tests/.
 
 ## Documents
 
-doc/model.rst describes the behavioural model, doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
-met while designing and the measured thresholds, and doc/cpu_budget.rst the CPU budget of CI. doc/crossings.txt
-and doc/trim_corners.txt are the records of make crossings and make trim-corners.
+doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
+met while designing and the measured thresholds, doc/model.rst the behavioural model, and doc/cpu_budget.rst the
+CPU budget of CI. doc/crossings.txt and doc/trim_corners.txt are the records of make crossings and make
+trim-corners.
