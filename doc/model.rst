@@ -331,3 +331,14 @@ The parameters that the block decks gave:
 
 The transistor transient at 9.0625 MHz is not part of the bench. The mechanism of each corner is read from the
 model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.
+
+Planted fault
+-------------
+
+tests/faults/boost_capacitor_tenth.patch draws the boost capacitor of the bootstrapped switches at a tenth of
+its area, and its [[fault]] entry expects sndr_model to fail. In a patched copy the model bench at
+slow_1p08V_125C gave 55.97 dB of SNDR (model_agreement 3.70 dB), with the model's third harmonic at 629 uV, of
+which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the same patch leaves the
+switch's resistance above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its source, and
+the bench stops with an error, as it must when a block result makes no sense. The patch was not run at the other
+two corners.
