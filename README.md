@@ -150,10 +150,10 @@ with 14.61 ns of setup slack at the slow corner and 15.31 ns at the fast one, 0.
 with a 5% derate, and no route violation. These figures come from `signoff sim` of the logic and flow benches at
 commit aaf9394 (Trim register, section Results).
 
-Not yet measured: SNDR and the model's agreement (no behavioural model yet). signoff/pending lists them, the open
-gain margin and the offset drift with their reasons. The 40 MS/s mode's figures are in the design notes (40 MS/s
-mode), and its open rows (settling, gain margin, and the offset that the 20 MS/s code leaves under mismatch) in
-signoff/pending.
+The behavioural model, its figures at the four corners and the block simulations behind its parameters are
+described in doc/model.rst. The 40 MS/s mode's figures are in the design notes (40 MS/s mode). signoff/pending
+lists what is open: the gain margin, the model's agreement at the corners where it misses, the 40 MS/s settling,
+gain margin and offset under mismatch, and the offset drift, each with its reason.
 
 ## Running it
 
@@ -186,6 +186,7 @@ layout, in build/.
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
+| model | block decks for the model's parameters (bedsha/model_bench.py), the model, and the sfdr deck at full and half amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor, sfdr_error_db |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
 | noise | sample configuration (S1, S2, Seq closed) and hold configuration side by side, .noise integrated from fs/4096 to 100 GHz; estimates, since ngspice has no periodic noise analysis | sampled_noise_p_uv, sampled_noise_n_uv, sampled_noise_diff_uv, hold_noise_uv, total_noise_uv, rppd_noise_ratio |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
@@ -204,6 +205,6 @@ merge_fingers.py, logic.py, flow.py) have their own unit tests in tests/.
 ## Documents
 
 doc/design_review.rst holds the review of the plan and of the landed circuit, doc/design_notes.rst the failures
-met while designing and the measured thresholds, and doc/cpu_budget.rst the CPU budget of CI. doc/crossings.txt
-and doc/trim_corners.txt are the records of make crossings and make trim-corners. doc/trimreg.rst is the reference
-of the trim register.
+met while designing and the measured thresholds, doc/model.rst the behavioural model, and doc/cpu_budget.rst the
+CPU budget of CI. doc/crossings.txt and doc/trim_corners.txt are the records of make crossings and make
+trim-corners. doc/trimreg.rst is the reference of the trim register.
