@@ -12,6 +12,10 @@ from .records import read_complex, read_table
 from .spectrum import MeasurementError
 
 
+# differential output beyond the supply, which no held sample can reach
+LARGEST_OUTPUT = 2.0
+
+
 def _folder(given):
     folder = given or os.environ.get("SIGNOFF_DIR")
     if not folder:
@@ -30,6 +34,8 @@ def spectrum_figures(folder, cycles, count=64):
     outputs = read_table(folder / "samples.txt", ["vout"])["vout"]
     if len(outputs) != count:
         raise MeasurementError(f"the record holds {len(outputs)} samples, not {count}")
+    if unread := [index for index, value in enumerate(outputs) if abs(value) > LARGEST_OUTPUT]:
+        raise MeasurementError(f"samples {unread} lie beyond {LARGEST_OUTPUT} V, so their measure failed")
     return {"sfdr_db": spectrum.sfdr_db(outputs, cycles), "thd_db": spectrum.thd_db(outputs, cycles),
             "sndr_db": spectrum.sndr_db(outputs, cycles)}
 

@@ -6,6 +6,8 @@ let vout = vector(64)
 let k = 0
 while k < 64
   let held = held_first + held_period * k
+  * a failed measure keeps its old value, so each read starts from a level that post rejects
+  let vout_held = 1000
   meas tran vout_held find vdiff at=$&held
   let vout[k] = vout_held
   let k = k + 1

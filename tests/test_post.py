@@ -42,6 +42,15 @@ def test_spectrum_figures_from_the_deck_table(tmp_path, capsys):
     assert "sfdr_db = 60" in printed and "thd_db = -60" in printed
 
 
+def test_a_sample_whose_measure_failed_fails(tmp_path, capsys):
+    phase = 2 * math.pi * 7 * np.arange(64) / 64
+    outputs = 0.5 * np.sin(phase)
+    outputs[5] = 1000.0
+    write_samples(tmp_path, [(index, value) for index, value in enumerate(outputs)], "index vout")
+    assert post.main(["--dir", str(tmp_path), "spectrum", "--cycles", "7"]) == 1
+    assert "[5]" in capsys.readouterr().err
+
+
 def test_short_record_fails(tmp_path, capsys):
     write_samples(tmp_path, [(index, math.sin(index)) for index in range(32)], "index vout")
     assert post.main(["--dir", str(tmp_path), "spectrum", "--cycles", "7"]) == 1
