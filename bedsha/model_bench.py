@@ -94,7 +94,10 @@ SEED = 1
 FLOOR_MARGIN = 10.0
 
 WORKERS = 3
-TIMEOUT = 1500
+
+# a guard against a hung ngspice only: a whole-macro transient took up to 1,400 s of wall time with fifteen
+# runs sharing the eight cores, against about 480 s alone
+TIMEOUT = 3600
 
 
 class BenchError(RuntimeError):

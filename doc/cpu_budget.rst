@@ -27,11 +27,6 @@ below. In CI the runs share the cores and each takes longer in wall time.
      - 1370
      - 5500
    * - bedsha
-     - fault boost_capacitor_tenth (model, 4 corners)
-     - 4
-     - 1370
-     - 5500
-   * - bedsha
      - trim (20 samples, -40, 27 and 125 C)
      - 86
      - 11

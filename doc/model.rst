@@ -332,13 +332,25 @@ The parameters that the block decks gave:
 The transistor transient at 9.0625 MHz is not part of the bench. The mechanism of each corner is read from the
 model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.
 
-Planted fault
--------------
+Model fault
+-----------
 
-tests/faults/boost_capacitor_tenth.patch draws the boost capacitor of the bootstrapped switches at a tenth of
-its area, and its [[fault]] entry expects sndr_model to fail. In a patched copy the model bench at
-slow_1p08V_125C gave 55.97 dB of SNDR (model_agreement 3.70 dB), with the model's third harmonic at 629 uV, of
-which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the same patch leaves the
-switch's resistance above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its source, and
-the bench stops with an error, as it must when a block result makes no sense. The patch was not run at the other
-two corners.
+No fault aimed at the model is planted yet. A planted fault must end in a failing figure at every corner that
+its row runs, and two candidates, each run in a patched copy of the project with ``signoff sim`` of the model
+bench, did not:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Patch
+     - Result
+   * - tests/faults/boost_capacitor_tenth.patch, the bootstrap's boost capacitor at a tenth of its area
+     - At slow_1p08V_125C 55.97 dB of SNDR (model_agreement 3.70 dB), with the model's third harmonic at 629 uV,
+       of which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the switch's
+       resistance rises above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its
+       source, and the bench stops with an error, as it must when a block result makes no sense.
+   * - tests/faults/bias_resistor_doubled.patch, the beta multiplier's core resistor at twice its length
+     - SNDR 60.46, 60.00 and 58.99 dB at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, since the noise
+       estimates set it. The transistor SFDR fell to 84.4 and 73.2 dB at the first two, and the model followed to
+       79.8 and 76.9 dB. At slow_1p08V_m40C the transient overran the bench's time-out of the time (1,500 s), with fifteen runs sharing the cores.
