@@ -189,6 +189,7 @@ rinn inn_ideal vinn 100
 
 * the tolerances and step of the sfdr deck
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=2000 itl6=2000
+.nodeset v(voutp)=0.6 v(voutn)=0.6 v(xdut.x)=0.8 v(xdut.y)=0.8 v(xdut.x40)=0.8 v(xdut.y40)=0.8
 .save v(voutp) v(voutn) v(xdut.p2)
 .tran 100p {count * STAIR_PERIOD * 1e9:.4g}n 0 100p
 

@@ -20,6 +20,9 @@ vinn_source inn_ideal 0 pwl(0 {0.6 - previous} 87n {0.6 - previous} 87.1n 0.35)
 rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
+* the 40 MS/s switches and the output reset leave the operating point at slow and -40 C without a start
+.option itl1=2000 itl6=2000
+.nodeset v(voutp)=0.6 v(voutn)=0.6 v(xdut.x)=0.8 v(xdut.y)=0.8 v(xdut.x40)=0.8 v(xdut.y40)=0.8
 .save v(vinp) v(vinn) v(voutp) v(voutn) v(xdut.lp) v(xdut.ln) v(xdut.gs1p) v(xdut.gs1n) v(xdut.gs3p) v(xdut.gs3n)
 .tran 10p 324n 0 20p
 
