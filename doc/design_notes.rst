@@ -387,6 +387,16 @@ Operating point of the 40 MS/s decks at slow and -40 C
    nodeset of the outputs at 0.6 V and of x, y, x40 and y40 at 0.8 V was needed as well. sfdr40 carries the same
    lines.
 
+Operating point of the 20 MS/s decks at slow and -40 C
+   With the 40 MS/s switches, mode gates and output reset in the top level, the clean-clone CI run of commit
+   a1a0a56 stopped at slow_1p08V_m40C in the operating point of the sfdr, sfdr_high and settle (previous level 0)
+   decks and of the model bench's whole-macro decks, with "timestep too small" at the initial time point. The
+   function, power and startup decks and the -FS settle case still converged, and the checks made when the mode
+   was added had run the 20 MS/s decks at typical only. The decks now carry the 40 MS/s decks' nodeset (outputs at
+   0.6 V, x, y, x40 and y40 at 0.8 V), and the settle deck their operating-point iterations. The sfdr and
+   sfdr_high decks' operating points then converged at slow_1p08V_m40C (60 ns runs of each), and the settle deck
+   gave 0.0250 mV from -FS and 0.0244 mV from mid-scale there (signoff sim of settle).
+
 DC return of the loop benches
    In the first loop40 runs x sat at 0.95 V instead of 0.8 V at slow process and 125 C, because the junction
    leakage of the mode switches and of the second S2 and Seq into their wells pulled it up through the 200 Mohm
