@@ -63,7 +63,7 @@ datasheet-plots:
 
 # generated: the datasheet's table of results from the same run, every configuration
 datasheet-table:
-	python3 doc/results_table.py $(dir $(RUN_FOLDER)) doc/results.rst --run "$(RUN_NAME)"
+	python3 doc/results_table.py $(dir $(RUN_FOLDER)) doc/results.rst --run "$(RUN_NAME)" --readme README.md
 
 typical: netlists leaves merged
 	signoff sim signoff/bedsha.toml function --corner $(CORNER)

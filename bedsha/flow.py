@@ -63,8 +63,12 @@ def figures(slacks, violations):
 
 
 def run(command, log, work):
+    # a parent make (make test) passes its -k, -j and jobserver down through MAKEFLAGS, and the flow's make
+    # then ran its stages out of order; the flow gets a make of its own
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL")}
     with open(log, "w") as output:
-        result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT_S)
+        result = subprocess.run(command, cwd=work, stdout=output, stderr=subprocess.STDOUT, timeout=TIMEOUT_S,
+                                env=environment)
     if result.returncode:
         raise MeasurementError(f"{' '.join(map(str, command[:4]))} ... exited {result.returncode}, see {log}")
     return Path(log).read_text(errors="replace")
