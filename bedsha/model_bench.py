@@ -209,6 +209,10 @@ wrdata staircase.txt vout p2
         """Hold configuration at DC: the op-amp's differential input error at each output level and code."""
         lines = []
         for index, (level, code) in enumerate(gain_runs()):
+            # at fast process and 125 C the operating point at code 17 stops at reltol 1e-6; at 1e-5 its input
+            # error came within 3 pV of the 1e-6 result at the other three corners
+            if code != GAIN_CODES[0]:
+                lines += ["option reltol=1e-5 vntol=1e-7"]
             # the return sources set x - y = vout + level, so the loop holds vout near -level
             lines += [f"alter @vdc_x[dc] = {0.2 + level / 2:.6g}", f"alter @vdc_y[dc] = {0.2 - level / 2:.6g}"]
             lines += [f"alter @vt{bit}[dc] = {vdd if (code >> bit) & 1 else 0:g}" for bit in range(5)]

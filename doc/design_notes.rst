@@ -397,6 +397,13 @@ Operating point of the 20 MS/s decks at slow and -40 C
    sfdr_high decks' operating points then converged at slow_1p08V_m40C (60 ns runs of each), and the settle deck
    gave 0.0250 mV from -FS and 0.0244 mV from mid-scale there (signoff sim of settle).
 
+Model bench at fast process and 125 C after the 40 MS/s merge
+   In the clean-clone CI run of commit f93c8d8 the model bench's gain deck stopped at fast_1p32V_125C at its last
+   operating point (code 17), with "timestep too small" at vcmi, where the same deck had run before the 40 MS/s
+   mode was merged. Rerun by hand on that run's deck, the operating point converged at reltol 1e-5 (the others
+   stay at 1e-6), and at the other three corners the input error at code 17 came out within 3 pV of its 1e-6
+   value. The deck now solves that point at 1e-5. It has not yet run in CI.
+
 DC return of the loop benches
    In the first loop40 runs x sat at 0.95 V instead of 0.8 V at slow process and 125 C, because the junction
    leakage of the mode switches and of the second S2 and Seq into their wells pulled it up through the 200 Mohm
