@@ -119,9 +119,12 @@ tenth over the 1,500 planned for them, and no run longer than the sfdr runs. The
 322 s at typical, slow and -40 C, and fast). The 20 MS/s whole-macro decks also carry the second set of switches
 now, and the function run at typical took 58 s against 53 s.
 
-Without the model bench the total is about 7,700 CPU seconds (130 CPU-minutes). The model bench and its fault
-add about 11,000, for about 18,700 CPU seconds (310 CPU-minutes), more than the 240 that 30 minutes on 8 cores
-allow. The sfdr transients, the model bench's included, are two thirds of it, and one of them, at about 8
+The model bench adds about 5,500 CPU seconds over its four corners. The model fault would add as much again, and
+it is not planted (doc/model.rst). The clean-clone CI run of commit f93c8d8, with the model bench, the 40 MS/s
+benches, the noise bench and the trim register's logic and flow benches, took 2,924 s of wall time (48.7
+minutes), against the 30 minutes of this budget. signoff started the deck benches (sfdr, sfdr_high and the
+others) before the command benches, so the model bench and the 40 MS/s rows ran last, on cores that were
+already shared. The sfdr transients, the model bench's included, are two thirds of it, and one of them, at about 8
 minutes, is the shortest time that CI can take.
 
 The model bench runs six ngspice processes a corner, at most three at once. Two of them are the sfdr deck at full
