@@ -49,23 +49,22 @@ def test_missing_simulator_fails_and_prints_no_figure(monkeypatch, tmp_path, cap
     assert capsys.readouterr().out == ""
 
 
-def test_testbench_that_does_not_compile_fails_and_prints_no_figure(monkeypatch, tmp_path, capsys):
+def run_with_benches(monkeypatch, tmp_path, source):
+    """logic.main() with every testbench replaced by source(bench)."""
     benches = tmp_path / "benches"
     benches.mkdir()
     for bench, _, _ in logic.RUNS:
-        (benches / f"{bench}.sv").write_text("module broken(;\nendmodule\n")
+        (benches / f"{bench}.sv").write_text(source(bench))
     monkeypatch.setattr(logic, "BENCHES", benches)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert logic.main() == 1
+    return logic.main()
+
+
+def test_testbench_that_does_not_compile_fails_and_prints_no_figure(monkeypatch, tmp_path, capsys):
+    assert run_with_benches(monkeypatch, tmp_path, lambda bench: "module broken(;\nendmodule\n") == 1
     assert capsys.readouterr().out == ""
 
 
 def test_testbench_that_stops_early_fails_and_prints_no_figure(monkeypatch, tmp_path, capsys):
-    benches = tmp_path / "benches"
-    benches.mkdir()
-    for bench, _, _ in logic.RUNS:
-        (benches / f"{bench}.sv").write_text(f"module {bench};\ninitial $finish;\nendmodule\n")
-    monkeypatch.setattr(logic, "BENCHES", benches)
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert logic.main() == 1
+    assert run_with_benches(monkeypatch, tmp_path, lambda bench: f"module {bench};\ninitial $finish;\nendmodule\n") == 1
     assert capsys.readouterr().out == ""
