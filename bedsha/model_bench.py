@@ -500,6 +500,12 @@ def parameters_from(gain, track, stair, noise):
     total = np.polyfit(tracking_levels, tracking_taus / DRAWN_CH, 2)
     ron = total.copy()
     ron[-1] -= SOURCE_OHMS + FAR_PLATE_OHMS
+    # a switch that nearly stops conducting over part of the range (a weak gate boost at slow and -40 C) bends
+    # the quadratic through zero at the range's other end: a resistance that is no switch's
+    grid = np.linspace(TRACK_LOW, TRACK_HIGH, 51)
+    if (lowest := float(np.min(np.polyval(ron, grid)))) <= 0:
+        raise BenchError(f"the switch resistance fitted to the tracking run falls to {lowest:.4g} ohm within "
+                         f"{TRACK_LOW:g} to {TRACK_HIGH:g} V, so the quadratic does not describe the switch")
     return model.Parameters(
         A=gain["A"], error=gain["error"], beta=DESIGN_BETA, SR=stair["SR"], tau=stair["tau"], delay=stair["delay"],
         memory=stair["memory"], tail=stair["tail"], ron=tuple(ron), Rs=SOURCE_OHMS, CH=DRAWN_CH,

@@ -119,8 +119,9 @@ tenth over the 1,500 planned for them, and no run longer than the sfdr runs. The
 322 s at typical, slow and -40 C, and fast). The 20 MS/s whole-macro decks also carry the second set of switches
 now, and the function run at typical took 58 s against 53 s.
 
-The model bench adds about 5,500 CPU seconds over its four corners. The model fault would add as much again, and
-it is not planted (doc/model.rst). The clean-clone CI run of commit f93c8d8, with the model bench, the 40 MS/s
+The model bench adds about 5,500 CPU seconds over its four corners. The model fault (doc/model.rst) runs it
+again in a patched copy, 1,900 to 2,000 CPU seconds a corner in four ``signoff sim`` runs of the patched copy at
+once. The clean-clone CI run of commit f93c8d8, with the model bench, the 40 MS/s
 benches, the noise bench and the trim register's logic and flow benches, took 2,924 s of wall time (48.7
 minutes), against the 30 minutes of this budget. signoff started the deck benches (sfdr, sfdr_high and the
 others) before the command benches, so the model bench and the 40 MS/s rows ran last, on cores that were

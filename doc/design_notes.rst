@@ -402,7 +402,23 @@ Model bench at fast process and 125 C after the 40 MS/s merge
    operating point (code 17), with "timestep too small" at vcmi, where the same deck had run before the 40 MS/s
    mode was merged. Rerun by hand on that run's deck, the operating point converged at reltol 1e-5 (the others
    stay at 1e-6), and at the other three corners the input error at code 17 came out within 3 pV of its 1e-6
-   value. The deck now solves that point at 1e-5. It has not yet run in CI.
+   value. The deck now solves that point at 1e-5. The CI run of commit feb6deb printed every model figure at all
+   four corners.
+
+Operating point of the whole-macro decks at slow and -40 C, a narrow convergence
+   Sizing the model fault, the model bench's whole-macro decks (staircase, transient_full, transient_half) lost
+   their operating point at slow_1p08V_m40C, with "timestep too small" at vcmi, when the op-amp's compensation
+   capacitors were drawn at 0.6 or 0.7 of their area, and converged at 0.5, 0.55, 0.58, 0.62 and 0.65 of it
+   (extracted op-amp each time, operating point of each deck alone). Nothing in the circuit changes between those
+   sizes that a designer would call a new operating point, so the decks' operating point at that corner, at the
+   sfdr deck's tolerances and with the 40 MS/s nodeset, converges on a narrow margin. The drawn op-amp converges
+   at every corner in CI. The decks were not changed; a start from a ramped supply would remove the question.
+
+A switch resistance below zero accepted by the model bench
+   Sizing the bootstrap's boost capacitor for the model fault, the tracking deck at slow_1p08V_m40C with the
+   capacitor at 5.7 um square gave a switch that nearly stalls near 0.85 V, and the bench's quadratic fit of its
+   resistance went to -647 ohm at 0.35 V. The bench took it and printed 45.8 dB of SNDR from it. A fitted
+   resistance at or below zero anywhere from 0.35 to 0.85 V now stops the bench with an error.
 
 DC return of the loop benches
    In the first loop40 runs x sat at 0.95 V instead of 0.8 V at slow process and 125 C, because the junction

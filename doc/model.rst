@@ -335,9 +335,64 @@ model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.
 Model fault
 -----------
 
-No fault aimed at the model is planted yet. A planted fault must end in a failing figure at every corner that
-its row runs, and two candidates, each run in a patched copy of the project with ``signoff sim`` of the model
-bench, did not:
+The planted model fault is tests/faults/miller_capacitors_smaller.patch: the op-amp's cascode compensation
+capacitors C1 and C2 at 0.62 of their area (23.6 by 26.2 um, about 0.93 pF against 1.5 pF), in the schematic and
+the layout alike, so that the extracted op-amp carries it. The hold loop's phase margin falls and its gain peak
+near 400 MHz rises, so the hold-noise estimate of the noise deck grows, and the slow settling tail grows with it.
+signoff plants it in a copy, rebuilds the op-amp's netlist, layout and extraction, and runs the model bench at
+every corner; sndr_model must fail.
+
+A fault is caught only when the bench runs at every corner and a figure fails at one at least: a bench that
+stops with an error is no catch. The figures below come from ``signoff sim signoff/bedsha.toml model --corner
+NAME`` at each corner in a patched copy of commit aa56682 with the bench's check on the fitted switch resistance
+(below), four runs at once:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 16
+
+   * - Figure, fault planted
+     - typ_1p20V_27C
+     - slow_1p08V_m40C
+     - slow_1p08V_125C
+     - fast_1p32V_125C
+   * - SNDR, model with noise (dB, at least 58)
+     - 58.76
+     - 60.58
+     - 58.45
+     - 56.52 (missed)
+   * - SFDR, model / transistors (dB)
+     - 91.7 / 93.9
+     - 94.1 / 91.0
+     - 95.5 / 88.9
+     - 83.9 / 82.6
+   * - sfdr_error_db
+     - 2.15
+     - 3.06
+     - 6.58
+     - 1.27
+   * - HD3, model / transistors (uV)
+     - 12.9 / 10.1
+     - 9.9 / 11.4
+     - 8.4 / 17.9
+     - 31.8 / 36.8
+
+At fast_1p32V_125C, where the clean design has the least SNDR margin, the fault takes it below the limit. The
+transistors' third harmonic rises 3 to 40 times over the clean design's, and at typical and at fast the model
+follows it to within 2.2 and 1.3 dB of SFDR, from its settling term (11.7 and 34.6 uV of settling and tail
+alone), where the clean design's microvolt harmonics left it 5 and 13 dB apart. At slow and 125 C the model
+gives half the transistors' third harmonic, and at slow and -40 C the transistors' largest spur is the fifth
+harmonic (14.1 uV), which the model does not carry.
+
+Two other sizes were run first. At half the area (21.2 by 23.5 um) the bench gave 59.11 dB of SNDR at
+slow_1p08V_m40C, but at fast_1p32V_125C the staircase's output still moved 59.6 uV over its final window, against
+the 50 uV that the bench accepts, and the bench stopped there. At 0.6 of the area it missed sndr_model at
+fast_1p32V_125C (56.28 dB), but the whole-macro decks lost their operating point at slow_1p08V_m40C (design notes).
+A scratch run of the noise deck with the capacitors at 0.7 of their area raised the hold noise enough to move the
+SNDR by about 1.4 dB at typical, not enough to fail.
+
+Candidates not planted, each run in a patched copy or with its block deck swapped into the CI run of commit
+f93c8d8:
 
 .. list-table::
    :header-rows: 1
@@ -350,7 +405,19 @@ bench, did not:
        of which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the switch's
        resistance rises above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its
        source, and the bench stops with an error, as it must when a block result makes no sense.
+   * - the boost capacitor from 5.3 to 9.4 um square (16.3 um drawn), tracking deck alone at three corners, the
+       other block results of that CI run kept
+     - slow_1p08V_125C fails only at 5.5 um and below (57.93 dB at 5.5). At slow_1p08V_m40C the switch stalls at
+       5.6 um and below, and at 5.7 um the quadratic fit of its resistance falls to -647 ohm at 0.35 V, a
+       result that the bench now refuses. There is no size at which the bench runs at -40 C and fails at 125 C.
    * - tests/faults/bias_resistor_doubled.patch, the beta multiplier's core resistor at twice its length
      - SNDR 60.46, 60.00 and 58.99 dB at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, since the noise
        estimates set it. The transistor SFDR fell to 84.4 and 73.2 dB at the first two, and the model followed to
        79.8 and 76.9 dB. At slow_1p08V_m40C the transient overran the bench's time-out of the time (1,500 s), with fifteen runs sharing the cores.
+   * - S1 opened with the bottom-plate switches (S1's late phase taken before the clock generator's two delay
+       gates), staircase deck alone at three corners
+     - the charge-injection residue moved by at most 80 uV and stayed nearly linear in the level; the model's
+       SNDR moved by less than 0.01 dB. A bootstrapped switch's charge barely depends on the level.
+
+The fitted switch resistance is now checked: a quadratic that falls to zero or below anywhere from 0.35 to 0.85
+V is a block result that makes no sense, and the bench stops with an error (tests/test_model.py).

@@ -182,6 +182,30 @@ def test_tracking_fit_gives_the_lag_time_constant(tmp_path):
     assert taus == pytest.approx(tau(levels), rel=1e-3)
 
 
+def block_results(ron_at):
+    """Tracking reads of a switch whose resistance is ron_at(level), and the other block results at round values."""
+    levels = np.linspace(model_bench.TRACK_LOW, model_bench.TRACK_HIGH, 20)
+    series = model_bench.SOURCE_OHMS + model_bench.FAR_PLATE_OHMS
+    taus = (series + ron_at(levels)) * model_bench.DRAWN_CH
+    gain = {"A": 5000.0, "error": (0.0, -2e-4), "code_shift": 0.5e-3}
+    stair = {"SR": 400e6, "tau": 1.2e-9, "delay": 1e-9, "memory": 0.3, "tail": (0.0,) * 10, "injection": (0.0,)}
+    noise = {"sampled_noise_diff_uv": 110.0, "hold_noise_uv": 300.0}
+    return gain, (levels, taus), stair, noise
+
+
+def test_parameters_take_the_switch_resistance_less_the_bench_resistors():
+    p = model_bench.parameters_from(*block_results(lambda v: 90 + 40 * (v - 0.6) ** 2))
+    assert np.polyval(p.ron, 0.6) == pytest.approx(90.0, rel=1e-9)
+    assert np.polyval(p.ron, 0.85) == pytest.approx(92.5, rel=1e-9)
+    assert p.step == pytest.approx(0.5e-3 / model_bench.DESIGN_BETA)
+
+
+def test_a_switch_resistance_fitted_through_zero_fails():
+    # the quadratic of a switch that stalls near the top of the range: -50 ohm at 0.35 V
+    with pytest.raises(BenchError, match="falls to"):
+        model_bench.parameters_from(*block_results(lambda v: -50 + 8000 * (v - 0.35) ** 2))
+
+
 def test_waveform_with_a_missing_column_or_backward_time_fails(tmp_path):
     path = tmp_path / "w.txt"
     path.write_text("time vout\n" + "\n".join(f"{i * 1e-9} 0.1" for i in range(200)))
