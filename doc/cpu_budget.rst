@@ -119,11 +119,14 @@ tenth over the 1,500 planned for them, and no run longer than the sfdr runs. The
 322 s at typical, slow and -40 C, and fast). The 20 MS/s whole-macro decks also carry the second set of switches
 now, and the function run at typical took 58 s against 53 s.
 
-The model bench adds about 5,500 CPU seconds over its four corners. The model fault (doc/model.rst) runs it
-again in a patched copy, 1,900 to 2,000 CPU seconds a corner in four ``signoff sim`` runs of the patched copy at
-once. The clean-clone CI run of commit f93c8d8, with the model bench, the 40 MS/s
-benches, the noise bench and the trim register's logic and flow benches, took 2,924 s of wall time (48.7
-minutes), against the 30 minutes of this budget. signoff started the deck benches (sfdr, sfdr_high and the
+The model bench adds about 5,500 CPU seconds over its four corners (1,874 to 2,144 CPU seconds a corner in the
+CI run of commit d054eda). The model fault (doc/model.rst) runs it again in a patched copy, 1,900 to 2,000 CPU
+seconds a corner in four ``signoff sim`` runs of the patched copy at once. The clean-clone CI run of commit
+f93c8d8, with the model bench, the 40 MS/s benches, the noise bench and the trim register's logic and flow
+benches, took 2,924 s of wall time (48.7 minutes), against the 30 minutes of this budget. The run of commit
+d054eda, with the model fault planted as well, took 4,087 s (68.1 minutes): 2,745 s for the macro's rows and
+1,314 s for its three faults, nearly all of it the model fault's four corners, which signoff ran two at a time
+(about 600 to 670 s of wall time each). signoff started the deck benches (sfdr, sfdr_high and the
 others) before the command benches, so the model bench and the 40 MS/s rows ran last, on cores that were
 already shared. The sfdr transients, the model bench's included, are two thirds of it, and one of them, at about 8
 minutes, is the shortest time that CI can take.

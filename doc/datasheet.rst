@@ -174,10 +174,11 @@ corners (design notes, 40 MS/s mode).
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit f93c8d8 (``make test``, which runs ``signoff run``
-on each configuration in signoff/). That run ended SIGNOFF FAIL for bedsha: offset_trimmed_hot was 1.54 mV in one
-of 20 samples, the model bench failed at fast_1p32V_125C and the flow bench stopped, each listed with its cause in
-signoff/pending. The op-amp's and the DAC's own configurations ended SIGNOFF PASS. The macro's rows run the whole circuit at transistor level,
+Every figure below comes from the clean-clone CI run of commit d054eda (``make test``, which runs ``signoff run``
+on each configuration in signoff/). That run ended SIGNOFF OPEN for bedsha: every row that failed is listed with
+its cause in signoff/pending (offset_trimmed_hot, model_agreement, gain_margin, settling_40msps and
+gain_margin_40msps), and the three planted faults were caught. The op-amp's and the DAC's own configurations ended
+SIGNOFF PASS. The macro's rows run the whole circuit at transistor level,
 with the op-amp and the trim DAC extracted from their layouts (capacitances, each multi-finger device merged back
 into one) and the other leaves as schematics with the top level's estimated wire loads. The rows of the op-amp's
 and the DAC's own configurations run those blocks extracted and alone. Rows from the model name it as their
@@ -195,7 +196,7 @@ read across the hold capacitors. The hold noise is the op-amp's output noise in 
 integrated from fs/4096 to 100 GHz, and the rppd resistors were checked to make noise in the same run
 (rppd_makes_noise).
 
-The figures come from the noise bench in the CI run of commit f93c8d8.
+The figures come from the noise bench in the CI run of commit d054eda.
 
 .. list-table::
    :header-rows: 1
@@ -244,9 +245,7 @@ variation over the swing, trim quantization, settling from the previous level (s
 slow tail, and the noise estimates as seeded Gaussian samples. The model bench takes every parameter from block
 simulations at the same corner and runs its own whole-macro transient, at full and half amplitude, to compare.
 
-The figures come from the model bench in the CI run of commit f93c8d8. At fast_1p32V_125C its gain deck lost
-an operating point in that run, so no figure was printed there. Before the 40 MS/s mode was merged the bench
-gave 89.4 dB (model) against 102.2 dB (transistors) and 58.98 dB of SNDR at that corner (doc/model.rst).
+The figures come from the model bench in the CI run of commit d054eda.
 
 .. list-table::
    :header-rows: 1
@@ -261,45 +260,48 @@ gave 89.4 dB (model) against 102.2 dB (transistors) and 58.98 dB of SNDR at that
      - 105.6
      - 107.3
      - 96.9
-     - gain deck failed
+     - 89.1
    * - transistor SFDR, same input (dB)
      - 110.6
      - 107.5
      - 98.8
-     - gain deck failed
+     - 101.8
    * - sfdr_error_db (at most 3)
      - 5.04
      - 0.20
      - 1.91
-     - gain deck failed
+     - 12.72
    * - model HD3 (uV)
      - 2.62
      - 2.16
      - 7.14
-     - gain deck failed
+     - 17.61
    * - transistor HD3 (uV)
      - 0.24
      - 2.11
      - 5.73
-     - gain deck failed
+     - 4.07
    * - transistor largest spur, harmonic order
      - 2
      - 3
      - 3
-     - gain deck failed
+     - 3
    * - spur above the transient's floor (dB)
      - 19.5
      - 15.2
      - 29.8
-     - gain deck failed
+     - 24.3
    * - model SNDR, 4096 samples, noise included (dB)
      - 60.83
      - 62.36
      - 60.31
-     - gain deck failed
+     - 58.98
 
-model_agreement misses at typical and at fast and 125 C, where the model's third harmonic is about ten times the
-transistors' (doc/model.rst and signoff/pending).
+sndr_model is met at every corner, with the least margin at fast and 125 C (58.98 dB), where the hold-noise
+estimate is largest. model_agreement misses at typical and at fast and 125 C, where the model's third harmonic is
+about ten times the transistors' (doc/model.rst and signoff/pending). With the model fault planted in the same
+run (the op-amp's compensation capacitors at 0.62 of their area) the model's SNDR fell to 58.76, 60.58, 58.45 and
+56.52 dB at the four corners, and sndr_model failed at fast and 125 C, as it must.
 
 Drawn blocks and area
 ---------------------
