@@ -468,7 +468,7 @@ Gain margin at 40 MS/s
    and 188 MHz and 7.49, 8.87 and 7.78 dB in the CI run of commit 6b7b7e4. The changes come from the two gate
    delays on the 20 MS/s S3, the off mode switches at x and y (about 10 fF each) and the off output reset. The mismatch samples of the loop bench are new draws, because the bias leaf
    now holds more devices ahead of the op-amp in that bench's netlist.
-=======
+
 Behavioural model
 -----------------
 
