@@ -509,6 +509,28 @@ Slow ringing at fast and 125 C
    against 3.88 uV for the transistors (model_agreement 12.8 dB). A ringing of that period carries more than the
    previous sample, which the model's tail, a function of level and step, can't hold.
 
+Static transfer read in the sine's own state (third look at model agreement)
+   A scratch copy of the model bench's sfdr deck from the CI run of commit d054eda, its sine replaced by 11
+   levels from -0.5 to +0.5 V, each held for four periods with the normal 24 ns holds, was read 22 ns into each
+   hold (ngspice alone, 493 s at typical and 446 s at fast and 125 C). The third harmonic of a 0.5 V sine through
+   the cubic fitted to the fourth period's reads, against the same for the stretched staircase's settled levels
+   (45 to 58 ns into hold) and for the model's held value with the previous sample at the same level:
+
+   ====================  ===============  =================  ===========  ===================
+   corner                steady, 22 ns    stretched, final   model        transistors' sine
+   ====================  ===============  =================  ===========  ===================
+   typ_1p20V_27C         -0.11 uV         -1.36 uV           -2.42 uV     0.24 uV
+   fast_1p32V_125C       +3.96 uV         -7.03 uV           -17.6 uV     4.07 uV
+   ====================  ===============  =================  ===========  ===================
+
+   The reads moved by at most 0.04 uV of that harmonic from the second period to the fourth (0.36 uV from the
+   first), so the fourth period's read is settled in its level. In the steady state the cubic at 22 ns is that of the transistors' sine at fast and 125 C,
+   and at typical it is below the sine's, whose spur is the second harmonic. The stretched holds read a settled
+   level of the other sign, which the slower part of settling after 22 ns sets, and the model's tail, fitted as
+   what is left at 22 ns against that level, adds to it instead of taking it away. The static transfer should
+   come from reads 22 ns into normal holds with the level held, and the staircase should give only what depends
+   on the step. The model is not changed yet; model_agreement stays open (signoff/pending).
+
 Testbenches
 -----------
 
