@@ -299,7 +299,7 @@ The figures come from the model bench in the CI run of commit d054eda.
 
 sndr_model is met at every corner, with the least margin at fast and 125 C (58.98 dB), where the hold-noise
 estimate is largest. model_agreement misses at typical and at fast and 125 C, where the model's third harmonic is
-about ten times the transistors' (doc/model.rst and signoff/pending). With the model fault planted in the same
+about eleven and four times the transistors' (doc/model.rst and signoff/pending). With the model fault planted in the same
 run (the op-amp's compensation capacitors at 0.62 of their area) the model's SNDR fell to 58.76, 60.58, 58.45 and
 56.52 dB at the four corners, and sndr_model failed at fast and 125 C, as it must.
 

@@ -409,7 +409,8 @@ Operating point of the whole-macro decks at slow and -40 C, a narrow convergence
    Sizing the model fault, the model bench's whole-macro decks (staircase, transient_full, transient_half) lost
    their operating point at slow_1p08V_m40C, with "timestep too small" at vcmi, when the op-amp's compensation
    capacitors were drawn at 0.6 or 0.7 of their area, and converged at 0.5, 0.55, 0.58, 0.62 and 0.65 of it
-   (extracted op-amp each time, operating point of each deck alone). Nothing in the circuit changes between those
+   (extracted op-amp each time; at 0.5 in a signoff sim of the model bench, at the others the
+   operating point of each deck alone, 0.6 also in a signoff sim). Nothing in the circuit changes between those
    sizes that a designer would call a new operating point, so the decks' operating point at that corner, at the
    sfdr deck's tolerances and with the 40 MS/s nodeset, converges on a narrow margin. The drawn op-amp converges
    at every corner in CI. The decks were not changed; a start from a ramped supply would remove the question.

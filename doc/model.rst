@@ -384,7 +384,8 @@ alone), where the clean design's microvolt harmonics left it 5 and 13 dB apart. 
 gives half the transistors' third harmonic, and at slow and -40 C the transistors' largest spur is the fifth
 harmonic (14.1 uV), which the model does not carry.
 
-Two other sizes were run first. At half the area (21.2 by 23.5 um) the bench gave 59.11 dB of SNDR at
+Two other sizes were run first, each in a patched copy of commit aa56682 with ``signoff sim`` of the model
+bench. At half the area (21.2 by 23.5 um) the bench gave 59.11 dB of SNDR at
 slow_1p08V_m40C, but at fast_1p32V_125C the staircase's output still moved 59.6 uV over its final window, against
 the 50 uV that the bench accepts, and the bench stopped there. At 0.6 of the area it missed sndr_model at
 fast_1p32V_125C (56.28 dB), but the whole-macro decks lost their operating point at slow_1p08V_m40C (design notes).
