@@ -35,12 +35,14 @@ def _crossings(frequencies, level, target):
     return found
 
 
-def margins(frequencies, gain):
+def margins(frequencies, gain, gain_margin_needed=True):
     """Margins of a loop gain T that is positive and large at the lowest frequency (negative feedback).
 
     The phase margin is the smallest 180 degrees plus the unwrapped phase over every frequency where |T| passes 1;
     the gain margin is the smallest -20 log |T| over every frequency where the phase passes an odd multiple of
     -180 degrees. ugb is the first unity crossing and phase_crossover the frequency that sets the gain margin.
+    A phase that never reaches -180 degrees fails, unless gain_margin_needed is false: then the gain margin is
+    infinite and phase_crossover is nan.
     """
     frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
     if frequencies.size < 3 or frequencies.shape != gain.shape:
@@ -66,6 +68,8 @@ def margins(frequencies, gain):
     for turn in range(int(-phase.min() // 360) + 1):
         for frequency, share, index in _crossings(frequencies, phase, -180.0 - 360.0 * turn):
             gain_margins.append((-(decibels[index] + share * (decibels[index + 1] - decibels[index])), frequency))
+    if not gain_margins and not gain_margin_needed:
+        return Margins(unity[0][0], min(phase_margins), decibels[0], math.inf, math.nan)
     if not gain_margins:
         raise MeasurementError(f"the phase never reaches -180 degrees up to {frequencies[-1]:g} Hz, so the sweep shows no gain margin")
     gain_margin, phase_crossover = min(gain_margins)

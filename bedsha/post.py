@@ -51,10 +51,13 @@ def loop_figures(folder, prefix):
     other, current_ratio = read_complex(folder / f"{prefix}_ti.txt")
     if len(other) != len(frequencies) or not np.allclose(other, frequencies):
         raise MeasurementError("the voltage and current injection sweeps have different frequencies")
-    found = loop.margins(frequencies, loop.combined(voltage_ratio, current_ratio))
+    # the common-mode loops carry no gain-margin row, and their phase may stay above -180 degrees over the sweep
+    found = loop.margins(frequencies, loop.combined(voltage_ratio, current_ratio), gain_margin_needed=prefix == "hold")
     part = "" if prefix == "hold" else f"_{prefix}"
-    return {f"pm{part}_deg": found.phase_margin, f"ugb{part}_mhz": found.ugb / 1e6, f"gain{part}_db": found.low_gain_db,
-            f"gain_margin{part}_db": found.gain_margin_db, f"phase_crossover{part}_mhz": found.phase_crossover / 1e6}
+    figures = {f"pm{part}_deg": found.phase_margin, f"ugb{part}_mhz": found.ugb / 1e6, f"gain{part}_db": found.low_gain_db}
+    if np.isfinite(found.gain_margin_db):
+        figures.update({f"gain_margin{part}_db": found.gain_margin_db, f"phase_crossover{part}_mhz": found.phase_crossover / 1e6})
+    return figures
 
 
 def leaves(cells):

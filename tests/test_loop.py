@@ -79,6 +79,17 @@ def test_phase_that_never_reaches_minus_180_fails():
         loop.margins(FREQUENCIES, two_pole(1e4, 1e4, 1e8, third=1e20))
 
 
+def test_phase_above_minus_180_gives_infinite_margin_when_not_needed():
+    gain = two_pole(1e4, 1e4, 1e8, third=1e20)
+    found = loop.margins(FREQUENCIES, gain, gain_margin_needed=False)
+    assert math.isinf(found.gain_margin_db) and math.isnan(found.phase_crossover)
+    dense = np.logspace(3, 10, 70001)
+    exact = two_pole(1e4, 1e4, 1e8, frequencies=dense, third=1e20)
+    at_unity = np.argmin(abs(abs(exact) - 1))
+    assert found.phase_margin == pytest.approx(180 + math.degrees(np.angle(exact[at_unity])), abs=0.5)
+    assert 40 < found.phase_margin < 60
+
+
 def test_double_injection_removes_loading():
     true = two_pole(3000, 1e5, 3e8)
     ratio = 0.4 + 0.2j * FREQUENCIES / 1e8

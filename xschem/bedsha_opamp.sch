@@ -349,16 +349,16 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 300 210 0 0 {name=Mb1c l=0.5u w=20u ng=4 m=1 mode
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 350 0 0 {name=Mb1 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 70 0 0 {name=Mb2 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 70 0 0 {name=Mb5 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 210 0 0 {name=Mb6 l=0.5u w=6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 210 0 0 {name=Mb6 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 350 0 0 {name=Mb7 l=1u w=4.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 350 0 0 {name=Mb8 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1100 210 0 0 {name=Mb9 l=0.5u w=5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 70 0 0 {name=Mb10 l=1u w=12.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 70 0 0 {name=Mb10 l=1u w=11u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 70 0 0 {name=Mb14 l=1u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 70 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 210 0 0 {name=Mb15 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Mb16 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=Mb17 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=Mb17 l=1u w=17.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 210 0 0 {name=Mb18 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 490 0 0 {name=M0 l=1u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 350 0 0 {name=M0c l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -366,14 +366,14 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1890 210 0 0 {name=M1 l=0.5u w=40u ng=8 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 2130 210 0 1 {name=M2 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 1010 0 1 {name=Md1 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 1010 0 0 {name=Md2 l=0.5u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1670 70 0 0 {name=M5 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 70 0 1 {name=M6 l=0.5u w=90u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1670 210 0 0 {name=M3 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2350 210 0 1 {name=M4 l=0.5u w=200u ng=40 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1670 70 0 0 {name=M5 l=1u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 70 0 1 {name=M6 l=1u w=70u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1670 210 0 0 {name=M3 l=0.5u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2350 210 0 1 {name=M4 l=0.5u w=150u ng=30 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1670 350 0 0 {name=M7 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2350 350 0 1 {name=M8 l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1670 490 0 0 {name=M9 l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2350 490 0 1 {name=M10 l=1u w=120u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1670 490 0 0 {name=M9 l=2u w=196u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2350 490 0 1 {name=M10 l=2u w=196u ng=28 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 870 0 1 {name=Mc1 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 870 0 0 {name=Mc2 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 940 1010 0 1 {name=Mr1 l=0.13u w=10u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -393,13 +393,13 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1290 0 0 {name=M17 l=1u w=40u ng=8 m=1 model
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1430 0 0 {name=M19 l=1u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1940 1150 0 0 {name=M21 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1010 0 0 {name=M20c l=0.5u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1940 870 0 0 {name=M20 l=0.5u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1940 870 0 0 {name=M20 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2790 490 0 0 {name=M11 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3190 490 0 0 {name=M12 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2790 70 0 0 {name=M13 l=0.5u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3190 70 0 0 {name=M14 l=0.5u w=300u ng=60 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3010 330 0 0 {name=C1 model=cap_cmim w=30e-6 l=33.3e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3410 330 0 0 {name=C2 model=cap_cmim w=30e-6 l=33.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2790 70 0 0 {name=M13 l=0.5u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3190 70 0 0 {name=M14 l=0.5u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3010 330 0 0 {name=C1 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3410 330 0 0 {name=C2 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1920 1900 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1920 2120 2 1 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -417,11 +417,11 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 950 2100 0 0 {name=M26 l=1u w=4u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2100 0 0 {name=M27 l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1820 0 0 {name=M28 l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2490 870 0 0 {name=Mt0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2630 1010 0 1 {name=Mt23 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2390 1010 0 0 {name=Mt24 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=8u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2990 1150 0 0 {name=Mt27 l=2u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2630 1010 0 1 {name=Mt23 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2390 1010 0 0 {name=Mt24 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=24u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=24u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2990 1150 0 0 {name=Mt27 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2790 1130 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l1 lab=vdd}
 C {lab_pin.sym} 20 420 0 0 {name=l2 lab=vss}
@@ -458,7 +458,7 @@ C {lab_pin.sym} 1080 350 0 0 {name=l28 lab=ibias}
 T {narrow, sets folding-source vds} 1130 268 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1280 70 0 0 {name=l29 lab=vbp}
 C {lab_pin.sym} 1320 150 0 1 {name=l30 lab=vrep}
-T {replica of m11 at 1/8} 1330 248 0 0 0.15 0.15 {}
+T {replica of m11 at 1/8, sets the second-stage current} 1330 248 0 0 0.15 0.15 {}
 P 4 5 -60 -60 1450 -60 1450 460 -60 460 -60 -60 {dash=5}
 T {bias} -50 -50 0 0 0.4 0.4 {}
 C {lab_pin.sym} 1560 0 0 0 {name=l31 lab=vdd}
@@ -470,11 +470,11 @@ C {lab_pin.sym} 2330 350 0 0 {name=l36 lab=vss}
 C {lab_pin.sym} 1650 70 0 0 {name=l37 lab=cmfb1_in}
 C {lab_pin.sym} 1650 210 0 0 {name=l38 lab=vbcp}
 C {lab_pin.sym} 1650 350 0 0 {name=l39 lab=vbcn}
-C {lab_pin.sym} 1650 490 0 0 {name=l40 lab=ibias}
+C {lab_pin.sym} 1650 490 0 0 {name=l40 lab=vbs}
 C {lab_pin.sym} 2370 70 0 1 {name=l41 lab=cmfb1_in}
 C {lab_pin.sym} 2370 210 0 1 {name=l42 lab=vbcp}
 C {lab_pin.sym} 2370 350 0 1 {name=l43 lab=vbcn}
-C {lab_pin.sym} 2370 490 0 1 {name=l44 lab=ibias}
+C {lab_pin.sym} 2370 490 0 1 {name=l44 lab=vbs}
 C {lab_pin.sym} 1690 280 0 1 {name=l45 lab=o1p}
 C {lab_pin.sym} 2330 280 0 0 {name=l46 lab=o1n}
 C {lab_pin.sym} 1690 420 0 1 {name=l47 lab=sp}
@@ -490,9 +490,9 @@ C {lab_pin.sym} 2010 350 0 1 {name=l56 lab=vss}
 C {lab_pin.sym} 2010 420 0 1 {name=l57 lab=tailc}
 C {lab_pin.sym} 1970 350 0 0 {name=l58 lab=vtc}
 C {lab_pin.sym} 1970 490 0 0 {name=l59 lab=ibias}
-T {l 0.5u for a fast cmfb1 pole} 1700 108 0 0 0.15 0.15 {}
+T {cmfb1 share, a third of the fold current} 1700 108 0 0 0.15 0.15 {}
 T {wide for gm, gain margin} 1700 388 0 0 0.15 0.15 {}
-T {6x ibias} 1700 528 0 0 0.15 0.15 {}
+T {l 2u, vov near 0.2 V at slow and 125 C} 1700 528 0 0 0.15 0.15 {}
 T {20 um2, contract with the trim dac} 1920 248 0 0 0.15 0.15 {}
 T {tail cascode, isolates x from fold cm} 2020 388 0 0 0.15 0.15 {}
 T {10x ibias} 2020 528 0 0 0.15 0.15 {}
@@ -510,9 +510,9 @@ C {lab_pin.sym} 3170 70 0 0 {name=l66 lab=cmfb2_in}
 C {lab_pin.sym} 3170 490 0 0 {name=l67 lab=o1n}
 C {lab_pin.sym} 3410 280 0 1 {name=l68 lab=outn}
 C {lab_pin.sym} 3410 400 0 1 {name=l69 lab=sn}
-T {wide for 0.85 V at 1.08 V} 2820 108 0 0 0.15 0.15 {}
+T {wide for 0.85 V at 1.08 V, 1.2x current for phase margin} 2820 108 0 0 0.15 0.15 {}
 T {l 1u, o1 near 0.45-0.5 V} 2820 528 0 0 0.15 0.15 {}
-T {1.5 pF cascode compensation} 3025 368 0 0 0.15 0.15 {}
+T {1.44 pF cascode compensation} 3025 368 0 0 0.15 0.15 {}
 P 4 5 2620 -60 3520 -60 3520 590 2620 590 2620 -60 {dash=5}
 T {second stage} 2630 -50 0 0 0.4 0.4 {}
 C {lab_pin.sym} 280 800 0 0 {name=l70 lab=vdd}
@@ -581,7 +581,7 @@ C {lab_pin.sym} 2410 1080 0 0 {name=l119 lab=tb}
 C {lab_pin.sym} 2710 1080 0 1 {name=l120 lab=ti}
 C {lab_pin.sym} 3010 1010 0 1 {name=l121 lab=cmfb2_out}
 T {0.25 uA, slow trim of the output cm} 2520 908 0 0 0.15 0.15 {}
-T {32 um2 pairs, cm offset under mismatch} 2400 1188 0 1 0.15 0.15 {}
+T {128 um2 pair, output cm under mismatch} 2400 1188 0 1 0.15 0.15 {}
 T {trim integrator} 2805 1168 0 0 0.15 0.15 {}
 P 4 5 2260 740 3140 740 3140 1280 2260 1280 2260 740 {dash=5}
 T {trim integrator} 2270 750 0 0 0.4 0.4 {}
@@ -607,3 +607,58 @@ T {50k units, cm divider 0.5} 1935 1728 0 0 0.15 0.15 {}
 T {feedforward across the cm divider} 1675 1790 0 1 0.15 0.15 {}
 P 4 5 0 1690 2620 1690 2620 2400 0 2400 0 1690 {dash=5}
 T {second-stage cmfb} 10 1700 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1590 70 0 0 {name=M5a l=2u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 1610 40 1610 0 {}
+N 1610 100 1610 140 {}
+N 1610 140 1690 140 {}
+N 1610 70 1618 70 {}
+N 1618 70 1618 40 {}
+N 1618 40 1610 40 {}
+C {lab_pin.sym} 1570 70 0 0 {name=l139 lab=vbf}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2430 70 0 1 {name=M6a l=2u w=220u ng=22 m=1 model=sg13_lv_pmos spiceprefix=X}
+N 2330 0 2410 0 {}
+N 2410 40 2410 0 {}
+N 2410 100 2410 140 {}
+N 2330 140 2410 140 {}
+N 2410 70 2402 70 {}
+N 2402 70 2402 40 {}
+N 2402 40 2410 40 {}
+C {lab_pin.sym} 2450 70 0 1 {name=l140 lab=vbf}
+T {l 2u fixed share, 2/3 of the fold current} 1450 -30 0 1 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 2560 0 0 {name=Mb24 l=1u w=15u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 80 2560 0 0 {name=l141 lab=vbp}
+C {lab_pin.sym} 120 2530 0 1 {name=l142 lab=vdd}
+C {lab_pin.sym} 120 2560 0 1 {name=l143 lab=vdd}
+N 120 2590 120 2670 {}
+C {lab_pin.sym} 120 2630 0 1 {name=l144 lab=vbs}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2700 0 0 {name=Mb23c l=0.5u w=45u ng=9 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 2700 0 0 {name=l145 lab=vbcn}
+C {lab_pin.sym} 120 2700 0 1 {name=l146 lab=vss}
+N 120 2730 120 2810 {}
+C {lab_pin.sym} 120 2770 0 1 {name=l147 lab=b23s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 2840 0 0 {name=Mb23 l=2u w=28u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 80 2840 0 0 {name=l148 lab=vbs}
+C {lab_pin.sym} 120 2840 0 1 {name=l149 lab=vss}
+C {lab_pin.sym} 120 2870 0 1 {name=l150 lab=vss}
+T {1.5x ibias} 160 2520 0 0 0.15 0.15 {}
+T {replica of m7, vds of mb23 as m9's} 160 2660 0 0 0.15 0.15 {}
+T {m9 and m10 at 7x, same finger} 160 2800 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 700 2560 0 0 {name=Mb22 l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 680 2560 0 0 {name=l151 lab=vbf}
+C {lab_pin.sym} 720 2530 0 1 {name=l152 lab=vdd}
+C {lab_pin.sym} 720 2560 0 1 {name=l153 lab=vdd}
+N 720 2590 720 2670 {}
+C {lab_pin.sym} 720 2630 0 1 {name=l154 lab=vbf}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2700 0 0 {name=Mb21c l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2700 0 0 {name=l155 lab=vtc}
+C {lab_pin.sym} 720 2700 0 1 {name=l156 lab=vss}
+N 720 2730 720 2810 {}
+C {lab_pin.sym} 720 2770 0 1 {name=l157 lab=b21s}
+C {sg13g2_pr/sg13_lv_nmos.sym} 700 2840 0 0 {name=Mb21 l=1u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 680 2840 0 0 {name=l158 lab=ibias}
+C {lab_pin.sym} 720 2840 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 720 2870 0 1 {name=l160 lab=vss}
+T {m5a and m6a at 11x, same finger} 760 2520 0 0 0.15 0.15 {}
+T {1x ibias} 760 2800 0 0 0.15 0.15 {}
+P 4 5 -60 2440 1200 2440 1200 2900 -60 2900 -60 2440 {dash=5}
+T {fold source and sink bias} -50 2450 0 0 0.4 0.4 {}
