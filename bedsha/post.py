@@ -7,10 +7,13 @@ from pathlib import Path
 
 import numpy as np
 
-from . import held, loop, spectrum
+from . import devices, held, loop, spectrum
 from .records import read_complex, read_table
 from .spectrum import MeasurementError
 
+
+# the hold loop's feedback factor in the settling budget; gm7 / (beta gm1) is held against 3.6
+BUDGET_BETA = 0.86
 
 # differential output beyond the supply, which no held sample can reach
 LARGEST_OUTPUT = 2.0
@@ -57,6 +60,64 @@ def loop_figures(folder, prefix):
             f"gain_margin{part}_db": found.gain_margin_db, f"phase_crossover{part}_mhz": found.phase_crossover / 1e6}
 
 
+def op_figures(folder, cells, schematic, beta=BUDGET_BETA):
+    """Saturation margins and transconductances of the op-amp's devices at the loop bench's DC point."""
+    opamp = devices.Opamp(cells, schematic)
+    values = devices.instance_values(devices.read_show(folder / "loop_op.txt"), "xopamp", opamp.mos)
+    margins, gm = {}, {}
+    for instance in sorted(opamp.mos):
+        name = opamp.name(instance)
+        devices.opamp_group(name)
+        if name == "dummy":
+            continue
+        found = values.get(instance, {})
+        if absent := [key for key in ("vds", "vdss", "gm") if found.get(key) is None]:
+            raise MeasurementError(f"the DC point of {name} ({instance}) has no {', '.join(absent)}")
+        margins[name] = 1e3 * (abs(found["vds"]) - found["vdss"])
+        gm[name] = found["gm"]
+    if absent := [name for name in ("m1", "m5", "m7", "m9") if name not in gm]:
+        raise MeasurementError(f"the op-amp has no {', '.join(absent)}")
+    figures = {f"sat_margin_mv_{name}": margins[name] for name in sorted(margins)}
+    smallest = min((name for name in margins if devices.saturated(name)), key=lambda name: margins[name])
+    figures["sat_margin_min_mv"] = margins[smallest]
+    for name in ("m1", "m5", "m5a", "m7", "m9"):
+        if name in gm:
+            figures[f"gm_{name}_ms"] = 1e3 * gm[name]
+
+    # the folding sources' gm counts both shares once the fixed share is there
+    figures["gm5_gm1"] = (gm["m5"] + gm.get("m5a", 0.0)) / gm["m1"]
+    figures["gm7_gm1"] = gm["m7"] / gm["m1"]
+    figures["gm9_gm1"] = gm["m9"] / gm["m1"]
+
+    figures["gm7_beta_gm1"] = figures["gm7_gm1"] / beta
+    return figures, smallest
+
+
+# hold-noise groups printed one by one, in this order; the others go into hold_noise_other_uv
+NOISE_GROUPS = ("input_pair", "folding", "cascodes", "sinks", "second_stage", "cmfb1", "cmfb2", "bias", "dac", "s3",
+                "bias_leaf")
+OPAMP_NOISE_GROUPS = NOISE_GROUPS[:8]
+
+
+def noise_figures(folder, cells, schematic, tolerance=0.01):
+    """Hold noise by device group, integrated from the spectrum's per-device densities; they must add up to the
+    total that ngspice integrated, within the tolerance in power."""
+    total_uv = read_table(folder / "hold_total.txt", ["hold_noise_uv"])["hold_noise_uv"]
+    if len(total_uv) != 1 or total_uv[0] <= 0:
+        raise MeasurementError(f"hold_total.txt holds {total_uv}, not one positive total")
+    powers = devices.noise_groups(devices.read_raw(folder / "hold_spectrum.raw"), devices.Opamp(cells, schematic))
+    total = (1e-6 * total_uv[0]) ** 2
+    if abs(sum(powers.values()) / total - 1) > tolerance:
+        raise MeasurementError(f"the groups add up to {1e6 * sum(powers.values()) ** 0.5:.4g} uV, "
+                               f"not the total of {total_uv[0]:.4g} uV")
+    figures = {f"hold_noise_{group}_uv": 1e6 * powers.get(group, 0.0) ** 0.5 for group in NOISE_GROUPS}
+    figures["hold_noise_opamp_uv"] = 1e6 * sum(powers.get(group, 0.0) for group in OPAMP_NOISE_GROUPS) ** 0.5
+    figures["hold_noise_other_uv"] = 1e6 * sum(power for group, power in powers.items()
+                                               if group not in NOISE_GROUPS) ** 0.5
+    figures["hold_noise_groups_ratio"] = sum(powers.values()) / total
+    return figures
+
+
 def leaves(cells):
     """The leaves of a run's cell file, split into those that run extracted and those that run as schematics."""
     try:
@@ -82,6 +143,8 @@ def main(argv=None):
     sub = parser.add_subparsers(dest="kind", required=True)
     sub.add_parser("held")
     sub.add_parser("leaves")
+    one = sub.add_parser("noise")
+    one.add_argument("--schematic", default="build/xschem/bedsha_opamp.spice")
     one = sub.add_parser("spectrum")
     one.add_argument("--cycles", type=int, required=True)
     one = sub.add_parser("settle")
@@ -89,26 +152,38 @@ def main(argv=None):
     one.add_argument("--final", type=float, nargs=2, required=True)
     one = sub.add_parser("loop")
     one.add_argument("--prefix", action="append", required=True)
+    one.add_argument("--op", action="store_true", help="also the op-amp's DC point (loop_op.txt)")
+    one.add_argument("--schematic", default="build/xschem/bedsha_opamp.spice")
     args = parser.parse_args(argv)
     try:
         folder = _folder(args.dir)
-        line = leaves_line(os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice")
+        cells = os.environ.get("SIGNOFF_NETLIST") or folder / "cells.spice"
+        line = leaves_line(cells)
+        notes = []
         if args.kind == "leaves":
             figures = {}
         elif args.kind == "held":
             figures = held_figures(folder)
         elif args.kind == "spectrum":
             figures = spectrum_figures(folder, args.cycles)
+        elif args.kind == "noise":
+            figures = noise_figures(folder, cells, args.schematic)
         elif args.kind == "settle":
             figures = settle_figures(folder, args.read_at, *args.final)
         else:
             figures = {}
             for prefix in args.prefix:
                 figures |= loop_figures(folder, prefix)
+            if args.op:
+                found, smallest = op_figures(folder, cells, args.schematic)
+                figures |= found
+                notes.append(f"smallest saturation margin: {smallest}")
     except MeasurementError as error:
         print(f"bedsha.post: {error}", file=sys.stderr)
         return 1
     print(line)
+    for note in notes:
+        print(note)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -52,12 +52,18 @@ if $other ne 0
   echo noise analysis of v(s_held_p, s_held_n) failed
   quit 1
 end
-noise v(voutp, voutn) vnoise_input dec 20 4.8828k 100g
+* per-device densities of the hold noise for the post, which integrates them by group; ngspice's own
+* integrals of each device (the summary's) are wrong for the kit's OSDI devices
+noise v(voutp, voutn) vnoise_input dec 20 4.8828k 100g 1
 strcmp other $curplot noise8
 if $other ne 0
   echo noise analysis of v(voutp, voutn) failed
   quit 1
 end
+setplot noise7
+set filetype=ascii
+write hold_spectrum.raw
+setplot noise8
 noise v(rppd_node) vnoise_input dec 20 4.8828k 100g
 strcmp other $curplot noise10
 if $other ne 0
@@ -76,6 +82,8 @@ let sampled_noise_p_uv = 1e6 * noise2.onoise_total
 let sampled_noise_n_uv = 1e6 * noise4.onoise_total
 let sampled_noise_diff_uv = 1e6 * noise6.onoise_total
 let hold_noise_uv = 1e6 * noise8.onoise_total
+echo hold_noise_uv > hold_total.txt
+echo $&hold_noise_uv >> hold_total.txt
 let total_noise_uv = sqrt(sampled_noise_diff_uv^2 + hold_noise_uv^2)
 let rppd_noise_uv = 1e6 * noise10.onoise_total
 let ideal_noise_uv = 1e6 * noise12.onoise_total

@@ -158,13 +158,13 @@ layout, in build/.
 | function | whole macro, 8-step staircase including both full-scale levels | held_error_mv |
 | settle | whole macro, step to +FS from a previous level (-FS unless the parameter previous is set), final value from a hold phase stretched to 200 ns | error_mv, switch_vgs_max_v, switch_vgd_max_v |
 | sfdr, sfdr_high | whole macro, 68 periods, 64 held samples read 22 ns into phi2 | sfdr_db, thd_db, sndr_db |
-| loop | op-amp in the hold loop with S3 closed, CH, wire loads and the 0.5 pF load; double injection at the op-amp inputs | pm_deg, ugb_mhz, gain_db, gain_margin_db, phase_crossover_mhz, DC point and dc_cm_error_mv |
+| loop | op-amp in the hold loop with S3 closed, CH, wire loads and the 0.5 pF load; double injection at the op-amp inputs | pm_deg, ugb_mhz, gain_db, gain_margin_db, phase_crossover_mhz, DC point and dc_cm_error_mv; each op-amp device's Vds - Vdsat, sat_margin_min_mv, first_stage_cm_residue_mv, gm of M1, M5, M7 and M9 and their ratios |
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
 | model | block decks for the model's parameters (bedsha/model_bench.py), the model, and the sfdr deck at full and half amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor, sfdr_error_db |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
-| noise | sample configuration (S1, S2, Seq closed) and hold configuration side by side, .noise integrated from fs/4096 to 100 GHz; estimates, since ngspice has no periodic noise analysis | sampled_noise_p_uv, sampled_noise_n_uv, sampled_noise_diff_uv, hold_noise_uv, total_noise_uv, rppd_noise_ratio |
+| noise | sample configuration (S1, S2, Seq closed) and hold configuration side by side, .noise integrated from fs/4096 to 100 GHz; estimates, since ngspice has no periodic noise analysis | sampled_noise_p_uv, sampled_noise_n_uv, sampled_noise_diff_uv, hold_noise_uv, total_noise_uv, rppd_noise_ratio; the hold noise by device group (hold_noise_GROUP_uv), integrated from the per-device densities |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
 | vth | single devices | threshold voltages, for the design notes |
 | logic | trim register in Icarus Verilog: testbench against a reference model, and a reset test (bedsha/logic.py) | failures, unknown_outputs |
@@ -175,7 +175,7 @@ layout, in build/.
 
 Every bench feeds the inputs and references through 100 ohm and the clocks and trim bits through kit buffers, and
 loads each output with 0.5 pF of cap_cmim. Each bench prints one line that names the leaves it ran extracted and
-those it ran as schematics. The measurements written in Python (bedsha/spectrum.py, held.py, loop.py,
+those it ran as schematics. The measurements written in Python (bedsha/spectrum.py, held.py, loop.py, devices.py,
 merge_fingers.py, logic.py, flow.py) have their own unit tests in tests/.
 
 ## Documents
