@@ -6,16 +6,16 @@ set devices {
     Mb1   20   1    4  b1s       ibias     vss    vss
     Mb2   10   1    2  vbp       vbp       vdd    vdd
     Mb5   10   1    2  vbcn      vbp       vdd    vdd
-    Mb6   6    0.5  1  vbcn      vbcn      ync    vss
+    Mb6   4    0.5  1  vbcn      vbcn      ync    vss
     Mb7   4.5  1    1  ync       vrep      vss    vss
     Mb8   20   1    4  vbcp      ibias     vss    vss
     Mb9   5    0.5  1  vbcp      vbcp      ypc    vdd
-    Mb10  12.5 1    5  ypc       vbp       vdd    vdd
+    Mb10  11   1    5  ypc       vbp       vdd    vdd
     Mb14  10   1    2  vtc       vbp       vdd    vdd
     Ms1   0.15 10   1  vtc       vss       vdd    vdd
     Mb15  3    0.5  1  vtc       vtc       ytc    vss
     Mb16  30   1    6  ytc       ibias     vss    vss
-    Mb17  15   1    3  vrep      vbp       vdd    vdd
+    Mb17  17.5 1    5  vrep      vbp       vdd    vdd
     Mb18  5    1    1  vrep      vrep      vss    vss
     Mb19c 20   0.5  4  vbr       vtc       b19s   vss
     Mb19  20   1    4  b19s      ibias     vss    vss
@@ -27,14 +27,14 @@ set devices {
     M2    40   0.5  8  fold_n    inn       tail   vss
     Md1   4    0.5  1  fold_p    vcmo      tail   vss
     Md2   4    0.5  1  fold_n    vcmo      tail   vss
-    M5    90   0.5  18 fold_p    cmfb1_in  vdd    vdd
-    M6    90   0.5  18 fold_n    cmfb1_in  vdd    vdd
-    M3    200  0.5  40 o1p       vbcp      fold_p vdd
-    M4    200  0.5  40 o1n       vbcp      fold_n vdd
+    M5    70   1    14 fold_p    cmfb1_in  vdd    vdd
+    M6    70   1    14 fold_n    cmfb1_in  vdd    vdd
+    M3    150  0.5  30 o1p       vbcp      fold_p vdd
+    M4    150  0.5  30 o1n       vbcp      fold_n vdd
     M7    200  0.5  40 o1p       vbcn      sp     vss
     M8    200  0.5  40 o1n       vbcn      sn     vss
-    M9    120  1    24 sp        ibias     vss    vss
-    M10   120  1    24 sn        ibias     vss    vss
+    M9    196  2    28 sp        vbs       vss    vss
+    M10   196  2    28 sn        vbs       vss    vss
     Mc1   1    2    1  vdd       vdd       fold_p vss
     Mc2   1    2    1  vdd       vdd       fold_n vss
     Mr1   10   0.13 2  o1p       p1rb      rmid   rmid
@@ -50,11 +50,11 @@ set devices {
     M19   16   1    4  nr        vrep      vss    vss
     M21   20   0.5  4  cmfb1_out vx        d17    vss
     M20c  20   0.5  4  cmfb1_out vbcp      c20    vdd
-    M20   15   0.5  3  c20       cmfb1_out vdd    vdd
+    M20   24   1    4  c20       cmfb1_out vdd    vdd
     M11   40   1    8  outp      o1p       vss    vss
     M12   40   1    8  outn      o1n       vss    vss
-    M13   300  0.5  60 outp      cmfb2_in  vdd    vdd
-    M14   300  0.5  60 outn      cmfb2_in  vdd    vdd
+    M13   360  0.5  72 outp      cmfb2_in  vdd    vdd
+    M14   360  0.5  72 outn      cmfb2_in  vdd    vdd
     Mc0   10   1    2  ctail     vbp       vdd    vdd
     M23   20   0.5  4  na        cmsen     ctail  vdd
     M24   20   0.5  4  nb        cmref     ctail  vdd
@@ -63,17 +63,25 @@ set devices {
     M27   6    1    3  cmfb2_out na        vss    vss
     M28   25   0.5  5  cmfb2_out cmfb2_out vdd    vdd
     Mt0   0.5  4    1  ttail     vbp       vdd    vdd
-    Mt23  16   2    2  ti        cmsen     ttail  vdd
-    Mt24  16   2    2  tb        cmref     ttail  vdd
-    Mt25  4    8    1  tb        tb        vss    vss
-    Mt26  4    8    1  ti        tb        vss    vss
-    Mt27  20   2    10 cmfb2_out ti        vss    vss
+    Mt23  32   4    4  ti        cmsen     ttail  vdd
+    Mt24  32   4    4  tb        cmref     ttail  vdd
+    Mt25  4    32   1  tb        tb        vss    vss
+    Mt26  4    32   1  ti        tb        vss    vss
+    Mt27  10   2    5  cmfb2_out ti        vss    vss
+    M5a   220  2    22 fold_p    vbf       vdd    vdd
+    M6a   220  2    22 fold_n    vbf       vdd    vdd
+    Mb21  20   1    4  b21s      ibias     vss    vss
+    Mb21c 20   0.5  4  vbf       vtc       b21s   vss
+    Mb22  20   2    2  vbf       vbf       vdd    vdd
+    Mb24  15   1    3  vbs       vbp       vdd    vdd
+    Mb23c 45   0.5  9  vbs       vbcn      b23s   vss
+    Mb23  28   2    4  b23s      vbs       vss    vss
 }
 
 # capacitors (w, l in um, top plate first) and rppd resistors (w, l in um)
 set capacitors {
-    C1 30  33.3 outp sp
-    C2 30  33.3 outn sn
+    C1 30  32   outp sp
+    C2 30  32   outn sn
     C3 5.8 5.8  outp cmsen
     C4 5.8 5.8  outn cmsen
     C6 18  18   ti   vss
@@ -97,12 +105,13 @@ set rows {
     {nmos {pair M25 M26} {single M27} {pair Mt25 Mt26} {single Mt27} {single Mri2}}
     {nmos {single Mb0c} {single Mb0} {single Mb1c} {single Mb1} {single Mb8} {single Mb16} {single Mb15}
           {single Mb6} {single Mb7} {single Mb18} {single Mb19c} {single Mb19} {single M19} {single M21} {single M22}}
-    {nmos {single M0} {single M17} {single M18} {pair M15 M16}}
+    {nmos {single M0} {single M17} {single M18} {pair M15 M16} {single Mb21} {single Mb21c} {single Mb23c} {single Mb23}}
     {nmos {single M0c} {single Md1} {dummy M1} {pair M1 M2} {dummy M2} {single Md2} {single M11 right o1p} {single M12 left o1n}}
     {nmos {pair M9 M10} {single Mc1} {single Mc2} {single Mr3} {single Mr1 gap 1.6} {single Mr2}}
     {nmos {single M7 left sp right o1p} {single M8 left {sn o1n}}}
     {pmos {single M3 right {o1p fold_p}} {single M4 left {o1n fold_n}}}
-    {pmos {pair M5 M6} {single Mb2} {single Mb5} {single Mb14} {single Mb17} {single Mb10} {single Mb9} {single Mri1} {single Ms1}}
+    {pmos {pair M5a M6a}}
+    {pmos {pair M5 M6} {single Mb22} {single Mb24} {single Mb2} {single Mb5} {single Mb14} {single Mb17} {single Mb10} {single Mb9} {single Mri1} {single Ms1}}
     {pmos {part M13 0 2} {part M14 0 2} {single M20c} {single M20} {single M28} {single Mc0}}
     {pmos {part M13 1 2} {part M14 1 2} {pair M23 M24} {pair Mt23 Mt24} {single Mt0}}
     {pmos {bank} {part Mb13 0 2} {single Mb20} {part Mb13 1 2}}

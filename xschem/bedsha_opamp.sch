@@ -419,8 +419,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1820 0 0 {name=M28 l=0.5u w=25u ng=5 m=1 mod
 C {sg13g2_pr/sg13_lv_pmos.sym} 2490 870 0 0 {name=Mt0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2630 1010 0 1 {name=Mt23 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2390 1010 0 0 {name=Mt24 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=24u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=24u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2990 1150 0 0 {name=Mt27 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2790 1130 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l1 lab=vdd}
