@@ -15,7 +15,7 @@ set devices {
     Ms1   0.15 10   1  vtc       vss       vdd    vdd
     Mb15  3    0.5  1  vtc       vtc       ytc    vss
     Mb16  30   1    6  ytc       ibias     vss    vss
-    Mb17  17.5 1    5  vrep      vbp       vdd    vdd
+    Mb17  20   1    4  vrep      vbp       vdd    vdd
     Mb18  5    1    1  vrep      vrep      vss    vss
     Mb19c 20   0.5  4  vbr       vtc       b19s   vss
     Mb19  20   1    4  b19s      ibias     vss    vss
@@ -53,8 +53,8 @@ set devices {
     M20   24   1    4  c20       cmfb1_out vdd    vdd
     M11   40   1    8  outp      o1p       vss    vss
     M12   40   1    8  outn      o1n       vss    vss
-    M13   360  0.5  72 outp      cmfb2_in  vdd    vdd
-    M14   360  0.5  72 outn      cmfb2_in  vdd    vdd
+    M13   400  0.5  80 outp      cmfb2_in  vdd    vdd
+    M14   400  0.5  80 outn      cmfb2_in  vdd    vdd
     Mc0   10   1    2  ctail     vbp       vdd    vdd
     M23   20   0.5  4  na        cmsen     ctail  vdd
     M24   20   0.5  4  nb        cmref     ctail  vdd
@@ -63,10 +63,10 @@ set devices {
     M27   6    1    3  cmfb2_out na        vss    vss
     M28   25   0.5  5  cmfb2_out cmfb2_out vdd    vdd
     Mt0   0.5  4    1  ttail     vbp       vdd    vdd
-    Mt23  32   4    4  ti        cmsen     ttail  vdd
-    Mt24  32   4    4  tb        cmref     ttail  vdd
-    Mt25  4    32   1  tb        tb        vss    vss
-    Mt26  4    32   1  ti        tb        vss    vss
+    Mt23  16   2    2  ti        cmsen     ttail  vdd
+    Mt24  16   2    2  tb        cmref     ttail  vdd
+    Mt25  2    16   1  tb        tb        vss    vss
+    Mt26  2    16   1  ti        tb        vss    vss
     Mt27  10   2    5  cmfb2_out ti        vss    vss
     M5a   220  2    22 fold_p    vbf       vdd    vdd
     M6a   220  2    22 fold_n    vbf       vdd    vdd
@@ -102,7 +102,7 @@ set resistors {
 #   left NETS, right NETS: stubs of those nets at that end of the instance
 # Mr1 and Mr2 share an nwell on rmid, so it is kept 1.6 um from the substrate rings beside it.
 set rows {
-    {nmos {pair M25 M26} {single M27} {pair Mt25 Mt26} {single Mt27} {single Mri2}}
+    {nmos {pair M25 M26} {single M27} {single Mt25} {single Mt26} {single Mt27} {single Mri2}}
     {nmos {single Mb0c} {single Mb0} {single Mb1c} {single Mb1} {single Mb8} {single Mb16} {single Mb15}
           {single Mb6} {single Mb7} {single Mb18} {single Mb19c} {single Mb19} {single M19} {single M21} {single M22}}
     {nmos {single M0} {single M17} {single M18} {pair M15 M16} {single Mb21} {single Mb21c} {single Mb23c} {single Mb23}}

@@ -358,7 +358,7 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 500 70 0 0 {name=Mb14 l=1u w=10u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 70 0 0 {name=Ms1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 210 0 0 {name=Mb15 l=0.5u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 350 0 0 {name=Mb16 l=1u w=30u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=Mb17 l=1u w=17.5u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1300 70 0 0 {name=Mb17 l=1u w=20u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 210 0 0 {name=Mb18 l=1u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 490 0 0 {name=M0 l=1u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1990 350 0 0 {name=M0c l=0.5u w=200u ng=40 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -396,8 +396,8 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 1940 1010 0 0 {name=M20c l=0.5u w=20u ng=4 m=1 mo
 C {sg13g2_pr/sg13_lv_pmos.sym} 1940 870 0 0 {name=M20 l=1u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2790 490 0 0 {name=M11 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3190 490 0 0 {name=M12 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2790 70 0 0 {name=M13 l=0.5u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 3190 70 0 0 {name=M14 l=0.5u w=360u ng=72 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2790 70 0 0 {name=M13 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3190 70 0 0 {name=M14 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3010 330 0 0 {name=C1 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 3410 330 0 0 {name=C2 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -417,10 +417,10 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 950 2100 0 0 {name=M26 l=1u w=4u ng=2 m=1 model=s
 C {sg13g2_pr/sg13_lv_nmos.sym} 1350 2100 0 0 {name=M27 l=1u w=6u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1350 1820 0 0 {name=M28 l=0.5u w=25u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2490 870 0 0 {name=Mt0 l=4u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2630 1010 0 1 {name=Mt23 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2390 1010 0 0 {name=Mt24 l=4u w=32u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=32u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2630 1010 0 1 {name=Mt23 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2390 1010 0 0 {name=Mt24 l=2u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2430 1150 0 1 {name=Mt25 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2590 1150 0 0 {name=Mt26 l=16u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2990 1150 0 0 {name=Mt27 l=2u w=10u ng=5 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 2790 1130 0 0 {name=C6 model=cap_cmim w=18e-6 l=18e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 20 0 0 0 {name=l1 lab=vdd}
@@ -510,7 +510,7 @@ C {lab_pin.sym} 3170 70 0 0 {name=l66 lab=cmfb2_in}
 C {lab_pin.sym} 3170 490 0 0 {name=l67 lab=o1n}
 C {lab_pin.sym} 3410 280 0 1 {name=l68 lab=outn}
 C {lab_pin.sym} 3410 400 0 1 {name=l69 lab=sn}
-T {wide for 0.85 V at 1.08 V, 1.2x current for phase margin} 2820 108 0 0 0.15 0.15 {}
+T {wide for 0.85 V at 1.08 V, 1.4x current for phase margin} 2820 108 0 0 0.15 0.15 {}
 T {l 1u, o1 near 0.45-0.5 V} 2820 528 0 0 0.15 0.15 {}
 T {1.44 pF cascode compensation} 3025 368 0 0 0.15 0.15 {}
 P 4 5 2620 -60 3520 -60 3520 590 2620 590 2620 -60 {dash=5}
@@ -581,7 +581,7 @@ C {lab_pin.sym} 2410 1080 0 0 {name=l119 lab=tb}
 C {lab_pin.sym} 2710 1080 0 1 {name=l120 lab=ti}
 C {lab_pin.sym} 3010 1010 0 1 {name=l121 lab=cmfb2_out}
 T {0.25 uA, slow trim of the output cm} 2520 908 0 0 0.15 0.15 {}
-T {128 um2 pair, output cm under mismatch} 2400 1188 0 1 0.15 0.15 {}
+T {l 16u, tb above 4 ut at 125 C} 2400 1188 0 1 0.15 0.15 {}
 T {trim integrator} 2805 1168 0 0 0.15 0.15 {}
 P 4 5 2260 740 3140 740 3140 1280 2260 1280 2260 740 {dash=5}
 T {trim integrator} 2270 750 0 0 0.4 0.4 {}
