@@ -29,7 +29,8 @@ rinn inn_ideal vinn 100
 optran 1 0 0 1n 3u 1u
 run
 * a wrong start fails the run: at start_at, before the first measured sample, at least 50 mV across the
-* reference's degeneration resistor (0 V in its dead state) and the output common mode within 10 mV of 0.6 V;
+* reference's degeneration resistor (0 V in its dead state) and the output common mode within 40 mV of 0.6 V
+* (the latched state with the tail off sat 150 mV low, while a good start is 11 mV low at slow and -40 C);
 * both reads start from a failing value, since a failed measure keeps its old one
 let start_level = (v(voutp) + v(voutn)) / 2
 let start_reference = v(xdut.xbias.nres)
@@ -37,7 +38,7 @@ let start_ocm_v = 0
 let start_nres_v = 0
 meas tran start_ocm_v find start_level at=$&start_at
 meas tran start_nres_v find start_reference at=$&start_at
-if abs(start_ocm_v - 0.6) > 0.01 or start_nres_v < 0.05
+if abs(start_ocm_v - 0.6) > 0.04 or start_nres_v < 0.05
   echo Error: wrong start at $&start_at s: output common mode $&start_ocm_v V, reference $&start_nres_v V
   quit 1
 end

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed against the specification before any design work, and again for two cases found later by
 reading. The landed circuit was then read from its netlists and the run folders of a clean-clone CI run (D1 to
-D6). Each finding below has its failing case, its severity, the fix as built (or the reason for none) and the
+D6), and the built specification once more from its netlists, its extracted op-amp and a CI run (F1 to F9). Each finding below has its failing case, its severity, the fix as built (or the reason for none) and the
 test or sign-off run that covers it. Runs are named by their signoff bench and corner; "CI" means the whole
 ``signoff run signoff/bedsha.toml`` that CI makes.
 
@@ -144,3 +144,64 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - The second-stage CMFB integrator's pair is 16u by 2u and its mirror 4u by 8u, which held 4.98 of the 5.0 mV
        sigma.
      - Project row output_common_mode_mismatch, loop bench DC point over 20 samples at typical.
+   * - F1
+     - blocker
+     - offset_trimmed_hot reached 1.541 mV against 1.5 at one of 20 samples: the 0.5u folding sources M5/M6 carried
+       the whole folding current under CMFB1 and drew 2 nm of length mismatch whatever their area.
+     - The sources are split into a fixed share M5a/M6a (220u by 2u, biased from the reference, two thirds of the
+       current) and a CMFB1 share M5/M6 (70u by 1u). Their drift from 27 to 125 C for 2 nm fell from 0.331 mV to
+       0.11 mV for both shares together (design notes, folding sources split).
+     - offset_trimmed_cold and offset_trimmed_hot over 20 samples; first_stage_cm_residue_mv of the loop bench.
+   * - F2
+     - major
+     - The hold noise was 302.9 to 377.2 uV against the 145 uV budget.
+     - The noise bench prints the hold noise by device group from the per-device spectra. The re-balance did not
+       lower it (307 to 386 uV), and a larger Cc or a weaker second stage lowered it by 4 to 8% only, at the cost of
+       the crossover or the phase margin (design notes).
+     - Project row hold_noise (at most 245 uV), open in signoff/pending with its attempts.
+   * - F3
+     - major
+     - The gain margin was 7.55 to 8.95 dB (6.73 dB at a crossing).
+     - The NMOS cascode current rose to 1.75 times with the sinks at their own bias (gm7/gm1 2.69 to 2.85), giving
+       9.57 to 11.07 dB on the extracted op-amp. Two larger sizings reached 12 dB and lost the phase margin at fast.
+     - Project row gain_margin, open in signoff/pending with three attempts.
+   * - F4
+     - major
+     - The extracted op-amp was asymmetric (sp 99.6 against sn 127.6 fF), because the layout script put each net
+       on the nearest free track.
+     - A redraw as mirror halves with explicit wiring is in progress and not yet in the build; the drawn op-amp
+       still comes from the track-assigning script, now with the re-balanced netlist.
+     - bedsha.pair_caps prints each differential pair's capacitance (tests with a symmetric pair and a 10% pair);
+       open in signoff/pending.
+   * - F5
+     - blocker
+     - model_agreement was 5.04 dB at typical and 12.72 dB at fast, because the model's static transfer came from
+       stretched staircase holds.
+     - The static transfer is read from levels held over normal 24 ns holds inside the model's own staircase deck
+       (doc/model.rst).
+     - model_agreement at every corner.
+   * - F6
+     - major
+     - CI took 59 to 68 minutes; the model fault reran the whole model bench at four corners.
+     - The transient's floor comes from the full run's non-harmonic bins, the half-amplitude run is gone, and the
+       model fault is a command on the model's block decks alone (doc/model.rst, doc/cpu_budget.rst).
+     - CI wall time; pending row ci_time while over 30 minutes.
+   * - F7
+     - major
+     - settling_40msps was 1.78 mV at slow and -40 C and 0.79 mV at fast.
+     - A third of Cc switched out by mode40 cost the 40 MS/s phase margin (45.6 to 56.1 degrees against 60) and was
+       not kept. The re-balance took the 40 MS/s gain margin to 11.1 to 12.6 dB.
+     - settling_40msps and gain_margin_40msps.
+   * - F8
+     - major
+     - The output common mode reached 10.50 mV at one crossing over 20 samples, and sat 4 to 5 mV low at 125 C on
+       the nominal part.
+     - The CMFB2 integrator's mirror at 2u by 16u keeps its diode above 4 Ut at 125 C, so the nominal error is at
+       most 1.25 mV; the spread stays at 1.7 to 2.0 mV sigma (design notes).
+     - output_common_mode_mismatch over 20 samples at all four corners.
+   * - F9
+     - major
+     - A failed operating point silently became a transient one, and at slow and -40 C it failed for some sizes.
+     - The whole-macro 20 and 40 MS/s decks start from a transient operating point and stop unless the reference
+       and the output common mode are where they must be before the first sample.
+     - function, settle, sfdr, sfdr_high, settle40 and sfdr40 at every corner.
