@@ -6,35 +6,43 @@ set devices {
     Mb1   20   1    4  b1s       ibias     vss    vss
     Mb2   10   1    2  vbp       vbp       vdd    vdd
     Mb5   10   1    2  vbcn      vbp       vdd    vdd
-    Mb6   6    0.5  1  vbcn      vbcn      ync    vss
+    Mb6   4    0.5  1  vbcn      vbcn      ync    vss
     Mb7   4.5  1    1  ync       vrep      vss    vss
     Mb8   20   1    4  vbcp      ibias     vss    vss
     Mb9   5    0.5  1  vbcp      vbcp      ypc    vdd
-    Mb10  12.5 1    5  ypc       vbp       vdd    vdd
+    Mb10  11   1    5  ypc       vbp       vdd    vdd
     Mb14  10   1    2  vtc       vbp       vdd    vdd
     Ms1   0.15 10   1  vtc       vss       vdd    vdd
     Mb15  3    0.5  1  vtc       vtc       ytc    vss
     Mb16  30   1    6  ytc       ibias     vss    vss
-    Mb17  15   1    3  vrep      vbp       vdd    vdd
+    Mb17  17.5 1    5  vrep      vbp       vdd    vdd
     Mb18  5    1    1  vrep      vrep      vss    vss
     Mb19c 20   0.5  4  vbr       vtc       b19s   vss
     Mb19  20   1    4  b19s      ibias     vss    vss
     Mb20  20   4    4  vbr       vbr       vdd    vdd
     Mb13  40   4    8  vx        vbr       vdd    vdd
+    Mb21  20   1    4  b21s      ibias     vss    vss
+    Mb21c 20   0.5  4  vbf       vtc       b21s   vss
+    Mb22  20   2    2  vbf       vbf       vdd    vdd
+    Mb23  28   2    4  b23s      vbs       vss    vss
+    Mb23c 45   0.5  9  vbs       vbcn      b23s   vss
+    Mb24  15   1    3  vbs       vbp       vdd    vdd
     M0    200  1    40 tailc     ibias     vss    vss
     M0c   200  0.5  40 tail      vtc       tailc  vss
     M1    40   0.5  8  fold_p    inp       tail   vss
     M2    40   0.5  8  fold_n    inn       tail   vss
     Md1   4    0.5  1  fold_p    vcmo      tail   vss
     Md2   4    0.5  1  fold_n    vcmo      tail   vss
-    M5    90   0.5  18 fold_p    cmfb1_in  vdd    vdd
-    M6    90   0.5  18 fold_n    cmfb1_in  vdd    vdd
-    M3    200  0.5  40 o1p       vbcp      fold_p vdd
-    M4    200  0.5  40 o1n       vbcp      fold_n vdd
+    M5    70   1    14 fold_p    cmfb1_in  vdd    vdd
+    M6    70   1    14 fold_n    cmfb1_in  vdd    vdd
+    M5a   220  2    22 fold_p    vbf       vdd    vdd
+    M6a   220  2    22 fold_n    vbf       vdd    vdd
+    M3    150  0.5  30 o1p       vbcp      fold_p vdd
+    M4    150  0.5  30 o1n       vbcp      fold_n vdd
     M7    200  0.5  40 o1p       vbcn      sp     vss
     M8    200  0.5  40 o1n       vbcn      sn     vss
-    M9    120  1    24 sp        ibias     vss    vss
-    M10   120  1    24 sn        ibias     vss    vss
+    M9    196  2    28 sp        vbs       vss    vss
+    M10   196  2    28 sn        vbs       vss    vss
     Mc1   1    2    1  vdd       vdd       fold_p vss
     Mc2   1    2    1  vdd       vdd       fold_n vss
     Mr1   10   0.13 2  o1p       p1rb      rmid   rmid
@@ -50,11 +58,11 @@ set devices {
     M19   16   1    4  nr        vrep      vss    vss
     M21   20   0.5  4  cmfb1_out vx        d17    vss
     M20c  20   0.5  4  cmfb1_out vbcp      c20    vdd
-    M20   15   0.5  3  c20       cmfb1_out vdd    vdd
+    M20   24   1    4  c20       cmfb1_out vdd    vdd
     M11   40   1    8  outp      o1p       vss    vss
     M12   40   1    8  outn      o1n       vss    vss
-    M13   300  0.5  60 outp      cmfb2_in  vdd    vdd
-    M14   300  0.5  60 outn      cmfb2_in  vdd    vdd
+    M13   360  0.5  72 outp      cmfb2_in  vdd    vdd
+    M14   360  0.5  72 outn      cmfb2_in  vdd    vdd
     Mc0   10   1    2  ctail     vbp       vdd    vdd
     M23   20   0.5  4  na        cmsen     ctail  vdd
     M24   20   0.5  4  nb        cmref     ctail  vdd
@@ -63,87 +71,46 @@ set devices {
     M27   6    1    3  cmfb2_out na        vss    vss
     M28   25   0.5  5  cmfb2_out cmfb2_out vdd    vdd
     Mt0   0.5  4    1  ttail     vbp       vdd    vdd
-    Mt23  16   2    2  ti        cmsen     ttail  vdd
-    Mt24  16   2    2  tb        cmref     ttail  vdd
-    Mt25  4    8    1  tb        tb        vss    vss
-    Mt26  4    8    1  ti        tb        vss    vss
-    Mt27  20   2    10 cmfb2_out ti        vss    vss
+    Mt23  32   4    4  ti        cmsen     ttail  vdd
+    Mt24  32   4    4  tb        cmref     ttail  vdd
+    Mt25  3    24   1  tb        tb        vss    vss
+    Mt26  3    24   1  ti        tb        vss    vss
+    Mt27  10   2    5  cmfb2_out ti        vss    vss
 }
 
-# capacitors (w, l in um, top plate first) and rppd resistors (w, l in um)
-set capacitors {
-    C1 30  33.3 outp sp
-    C2 30  33.3 outn sn
-    C3 5.8 5.8  outp cmsen
-    C4 5.8 5.8  outn cmsen
-    C6 18  18   ti   vss
-}
-set resistors {
-    R1 0.5 96 outp  rsp
-    R2 0.5 96 rsp   cmsen
-    R3 0.5 96 outn  rsn
-    R4 0.5 96 rsn   cmsen
-    R5 0.5 96 cmsen vss
-    R6 0.5 96 vcmo  cmref
-    R7 0.5 96 cmref vss
-}
-
-# rows from the bottom up: ring type, then instances left to right
-#   single DEV | pair A B (common centroid on one diffusion) | part DEV K N (K-th of N chunks)
-#   dummy DEV (a finger of DEV with every terminal on vss) | bank (the divider resistors)
-#   left NETS, right NETS: stubs of those nets at that end of the instance
-# Mr1 and Mr2 share an nwell on rmid, so it is kept 1.6 um from the substrate rings beside it.
+# rows from the bottom up: the ring type, the instance on the axis, then slots outward from it, each the
+# right-hand device and its left-hand mirror image; DEV:N is a part of N fingers of DEV, and | moves the
+# next slot out to the column of the differential devices
+#   pair NAME A B FINGERS: A and B on one diffusion, the fingers from left to right, D a dummy
+#   single NAME DEV N: N fingers of DEV centred on the axis
 set rows {
-    {nmos {pair M25 M26} {single M27} {pair Mt25 Mt26} {single Mt27} {single Mri2}}
-    {nmos {single Mb0c} {single Mb0} {single Mb1c} {single Mb1} {single Mb8} {single Mb16} {single Mb15}
-          {single Mb6} {single Mb7} {single Mb18} {single Mb19c} {single Mb19} {single M19} {single M21} {single M22}}
-    {nmos {single M0} {single M17} {single M18} {pair M15 M16}}
-    {nmos {single M0c} {single Md1} {dummy M1} {pair M1 M2} {dummy M2} {single Md2} {single M11 right o1p} {single M12 left o1n}}
-    {nmos {pair M9 M10} {single Mc1} {single Mc2} {single Mr3} {single Mr1 gap 1.6} {single Mr2}}
-    {nmos {single M7 left sp right o1p} {single M8 left {sn o1n}}}
-    {pmos {single M3 right {o1p fold_p}} {single M4 left {o1n fold_n}}}
-    {pmos {pair M5 M6} {single Mb2} {single Mb5} {single Mb14} {single Mb17} {single Mb10} {single Mb9} {single Mri1} {single Ms1}}
-    {pmos {part M13 0 2} {part M14 0 2} {single M20c} {single M20} {single M28} {single Mc0}}
-    {pmos {part M13 1 2} {part M14 1 2} {pair M23 M24} {pair Mt23 Mt24} {single Mt0}}
-    {pmos {bank} {part Mb13 0 2} {single Mb20} {part Mb13 1 2}}
+    {nmos {single M0a M0 20} | {M9:14 M10:14}}
+    {nmos {single M0b M0 20} | {M9:14 M10:14}}
+    {nmos {single M0c M0c 40} | {M7 M8}}
+    {nmos {pair M1_M2 M1 M2 DAABBBBAABBAAAABBD} {Md1 Md2} {Mc1 Mc2} | {M11 M12} {Mb0c Mb1c} {Mb0 Mb1} {Mb8 M19}}
+    {nmos {pair M15_M16 M15 M16 ABBABAAB} {M18 M17} | {M22 M21} {Mb19c Mb21c} {Mb19 Mb21} {Mb16 Mb23}}
+    {nmos {pair Mr1_Mr2 Mr1 Mr2 BBAA} {Mr3:2 Mr3:2} {Mb23c {}} | {Mb18 Mb7} {Mb15 Mb6} {Mri2 {}}}
+    {nmos {pair Mt25_Mt26b Mt25 Mt26 BA 2} {M25 M26} {M27 Mt27}}
+    {nmos {pair Mt25_Mt26a Mt25 Mt26 AB 2}}
+    {pmos {pair Mt23_Mt24 Mt23 Mt24 AABBBBAA} | {M3 M4}}
+    {pmos {pair M23_M24 M23 M24 AABBBBAA} {M28 M20c} {M20 Mc0} | {M5 M6} {Mb2 Mb5} {Mb14 Mb24}}
+    {pmos {single Mb22 Mb22 2} {Mb17 Mb10} {Mb9 Mri1} | {M5a:11 M6a:11}}
+    {pmos {} {Mt0 Ms1} | {M5a:11 M6a:11}}
+    {pmos {} {Mb13:4 Mb13:4} | {M13:36 M14:36}}
+    {pmos {single Mb20 Mb20 4} | {M13:36 M14:36}}
 }
 
-# capacitor lower left corners (um), and the height of the TopMetal1 strap above the plate's centre
-set cap_places {
-    C1 {0 1 3}
-    C2 {35.5 1 -3}
-    C3 {24 38 0}
-    C4 {24 46 0}
-    C6 {0 55 0}
-}
+# metal4 tracks in the channel below each row, and above the last
+set channel_tracks {1 3 3 5 8 10 4 2 3 8 10 4 2 3 4}
 
-set ports {vdd vss inp inn outp outn vcmo ibias p1rb fold_p fold_n cmfb1_out cmfb1_in cmfb2_out cmfb2_in}
-
-# spacings between rings and rows, and the wires and tracks of metal2 to metal5 (um)
+# space between rings, around the rmid well, and between nmos and pmos rows; the inner edge of the
+# differential devices' column (um)
 set ring_gap 0.6
-set row_gap 1.0
-set well_gap 2.4
+set well_gap 1.6
+set type_gap 1.4
+set column 20.0
 set pitch 0.5
 set wire 0.26
-set column_space 0.51
-set min_length 0.56
-set track_margin 0.45
-
-# the divider's segments, two per resistor and joined at the bottom, left to right; the rows below
-# it start to its right, and it stands bank_lift above its own row to clear the next row down
-set bank_order {R1 R2 R6 R5 R7 R4 R3}
-set bank_rows_below 5
-set bank_lift 2.0
-
-# capacitors whose bottom plate takes a via4 from a trunk of the row beneath, not a riser
-set trunk_bottoms {C6}
-
-# signal nets kept a track or two away from their neighbours
-set quiet {o1p o1n fold_p fold_n sp sn outp outn}
-set quiet_space 1.5
-
-# preferred riser columns (um) for the nets that reach the capacitors
-set riser_hints {outp 32.4 outn 34.2 sp 15 sn 51.3 cmsen 27.5 ti 66}
 
 proc snap {value} { return [expr {round($value / 0.005) * 0.005}] }
 proc um {value} { return [format %.3fum [snap $value]] }
@@ -160,7 +127,7 @@ proc via {layer x y} { lappend ::vias [list $layer $x $y] }
 proc span {a b} {
     set low [expr {min($a, $b) - 0.15}]
     set high [expr {max($a, $b) + 0.15}]
-    set short [expr {$::min_length - ($high - $low)}]
+    set short [expr {0.56 - ($high - $low)}]
     if {$short > 0} {
         set low [expr {$low - $short / 2}]
         set high [expr {$high + $short / 2}]
@@ -169,568 +136,190 @@ proc span {a b} {
 }
 
 proc hwire {layer x1 x2 y} {
-    set h [expr {$::wire / 2}]
     lassign [span $x1 $x2] low high
-    rect $layer $low [expr {$y - $h}] $high [expr {$y + $h}]
+    rect $layer $low [expr {$y - $::wire / 2}] $high [expr {$y + $::wire / 2}]
 }
 
 proc vwire {layer x y1 y2} {
-    set h [expr {$::wire / 2}]
     lassign [span $y1 $y2] low high
-    rect $layer [expr {$x - $h}] $low [expr {$x + $h}] $high
+    rect $layer [expr {$x - $::wire / 2}] $low [expr {$x + $::wire / 2}] $high
 }
 
 foreach {name w l nf d g s b} $devices {
     set dev($name) [list $w $l $nf $d $g $s $b]
 }
 
-# instance records; the numbers follow the kit's generator with guard 1: fingers at a pitch of l + 0.38,
-# the ring 0.66 um beyond the outer strips and 0.74 um beyond the fingers, gate contacts 0.22 um beyond them
-proc mos {type wf l stripes gates args} {
+# one instance: finger width, stripe nets from left to right, the gate of each finger, and the source and
+# drain nets from the top strap down; the numbers follow the kit's generator with guard 1: fingers at a
+# pitch of l + 0.38, the ring 0.66 um beyond the outer strips and 0.74 um beyond the fingers, gate
+# contacts 0.22 um beyond them
+proc instance {name type wf l stripes gates ringnet straps} {
     set nf [llength $gates]
     set p [expr {$l + 0.38}]
     set xs {}
     for {set i 0} {$i <= $nf} {incr i} { lappend xs [expr {($i - $nf / 2.0) * $p}] }
     set shared [expr {[llength [lsort -unique $gates]] == 1}]
-    set record [dict create kind mos type $type wf $wf l $l nf $nf stripes $stripes gates $gates \
-        shared $shared xs $xs hx [expr {$nf * $p / 2 + 0.66}] hy [expr {$wf / 2.0 + 0.74}] \
-        gate_y [expr {$wf / 2.0 + 0.22}] ring 1 gap $::ring_gap]
-    return [dict merge $record $args]
-}
-
-proc alternate {drain source nf} {
-    set stripes {}
-    for {set i 0} {$i <= $nf} {incr i} { lappend stripes [expr {$i % 2 ? $source : $drain}] }
-    return $stripes
-}
-
-proc finger_width {name} {
-    lassign $::dev($name) w l nf
-    return [expr {double($w) / $nf}]
-}
-
-proc type_of {name} {
-    return [expr {[lindex $::dev($name) 6] eq "vss" ? "nmos" : "pmos"}]
-}
-
-proc single {name args} {
-    lassign $::dev($name) w l nf d g s b
-    set gates [lrepeat $nf $g]
-    set record [mos [type_of $name] [finger_width $name] $l [alternate $d $s $nf] $gates ringnet $b]
-    if {[finger_width $name] < 0.3} {
+    set ::inst($name) [dict create type $type wf $wf l $l nf $nf stripes $stripes gates $gates shared $shared \
+        xs $xs ringnet $ringnet ring 1 straps $straps hx [expr {$nf * $p / 2 + 0.66}] hy [expr {$wf / 2 + 0.74}] \
+        gy [expr {$wf / 2 + 0.22}] flip 0]
+    if {$wf < 0.3} {
         # too narrow for a via on its contacts: pads hang below, and the well is the row's
-        dict set record ring 0
-        dict set record low_pads 1
-        dict set record xs [list [expr {-$l / 2 - 0.22}] [expr {$l / 2 + 0.22}]]
-        dict set record hx [expr {$l / 2 + 0.4}]
-        dict set record hy 0.9
-        dict set record gate_y 0.23
-        dict set record origin_ll [list [expr {-$l / 2 - 0.68}] -0.56]
+        dict set ::inst($name) ring 0
+        dict set ::inst($name) xs [list [expr {-$l / 2 - 0.22}] [expr {$l / 2 + 0.22}]]
+        dict set ::inst($name) hx [expr {$l / 2 + 0.4}]
+        dict set ::inst($name) hy 0.9
+        dict set ::inst($name) gy 0.23
     }
-    return [dict merge $record $args]
+    return $name
 }
 
-proc part {name index count args} {
-    lassign $::dev($name) w l nf d g s b
-    set share [expr {$nf / $count + ($index < $nf % $count)}]
-    set record [mos [type_of $name] [finger_width $name] $l [alternate $d $s $share] [lrepeat $share $g] ringnet $b]
-    return [dict merge $record $args]
+proc type_of {device} { return [expr {[lindex $::dev($device) 6] eq "vss" ? "nmos" : "pmos"}] }
+
+# nf fingers of a device; a part of a switch between the halves has its drain and source exchanged on
+# the left, so that the two parts are mirror images
+proc single {name device nf {side r}} {
+    lassign $::dev($device) w l total d g s b
+    if {$side eq "l" && [string match *p $d] && [string match *n $s]} { lassign [list $s $d] d s }
+    set stripes {}
+    for {set i 0} {$i <= $nf} {incr i} { lappend stripes [expr {$i % 2 ? $s : $d}] }
+    set wf [expr {double($w) / $total}]
+    # under 1 um the source joins its ring on metal1 at the end, which leaves room for the drain's strap
+    set straps [expr {$wf >= 0.3 && $wf < 1 && $s eq $b ? [list $d] : [list $d $s]}]
+    return [instance $name [type_of $device] $wf $l $stripes [lrepeat $nf $g] $b $straps]
 }
 
-proc dummy {name args} {
-    lassign $::dev($name) w l nf
-    set record [mos nmos [finger_width $name] $l {vss vss} {vss} ringnet vss]
-    return [dict merge $record $args]
-}
-
-# A and B on one diffusion, drains at even strips, common source at odd strips:
-# fingers A (BB AA)... ending on the side that is short, which is ABBA for two each
-proc pair {a b args} {
+# A and B on one diffusion with a common source; strips alternate between source and drain, and a drain
+# strip serves the fingers of one device on both sides. Dummies at the ends sit between two source strips.
+# A device drawn in several instances (parts) has its width shared among them.
+proc pair {name a b fingers {parts 1}} {
     lassign $::dev($a) wa l na da ga sa ba
     lassign $::dev($b) wb lb nb db gb sb bb
-    if {$na != $nb || $sa ne $sb || $l != $lb || $wa != $wb} { error "pair $a $b does not match" }
-    set n $na
-    set wf [expr {double($wa) / $n}]
-    if {$n == 1 && $wf >= 2} {
-        # single fingers are split in two so that the pair can be ABBA
-        set n 2
-        set wf [expr {$wf / 2}]
-    }
-    set order A
-    set pairs [expr {$n - 1}]
-    for {set k 0} {$k < $pairs} {incr k} {
-        lappend order {*}[expr {$k % 2 ? {A A} : {B B}}]
-    }
-    lappend order [expr {$pairs % 2 ? "A" : "B"}]
-    set gates {}
-    foreach f $order { lappend gates [expr {$f eq "A" ? $ga : $gb}] }
-    set stripes {}
-    set last [expr {2 * $n}]
-    for {set i 0} {$i <= $last} {incr i} {
-        if {$i % 2} {
-            lappend stripes $sa
-        } else {
-            set finger [expr {$i == $last ? $i - 1 : $i}]
-            lappend stripes [expr {[lindex $order $finger] eq "A" ? $da : $db}]
+    set core [split [string trim $fingers D] {}]
+    set count [llength [lsearch -all $core A]]
+    foreach start {s d} {
+        set stripes {}
+        for {set i 0} {$i <= [llength $core]} {incr i} {
+            if {($i % 2 == 0) == ($start eq "s")} {
+                lappend stripes $sa
+                continue
+            }
+            set nets [lsort -unique [lmap f [list [lindex $core $i-1] [lindex $core $i]] {
+                expr {$f eq {} ? [continue] : ($f eq "A" ? $da : $db)}
+            }]]
+            if {[llength $nets] > 1} { break }
+            lappend stripes $nets
         }
+        if {[llength $stripes] == [llength $core] + 1} { break }
     }
-    set record [mos [type_of $a] $wf $l $stripes $gates ringnet $ba gate_a $ga gate_b $gb]
-    return [dict merge $record $args]
+    if {[llength $stripes] != [llength $core] + 1} { error "pair $name: no strip order for $fingers" }
+    set gates [lmap f $core { expr {$f eq "A" ? $ga : $gb} }]
+    set dummies {}
+    if {[string index $fingers 0] eq "D"} {
+        set stripes [list $sa {*}$stripes $sa]
+        set gates [list $sa {*}$gates $sa]
+        set dummies [list 0 [expr {[llength $gates] - 1}]]
+    }
+    set straps [expr {$da eq $db ? [list $da $sa] : [list $da $sa $db]}]
+    instance $name [type_of $a] [expr {double($wa) / $count / $parts}] $l $stripes $gates $ba $straps
+    dict set ::inst($name) dummies $dummies
+    return $name
 }
 
-# the divider as one rppd array in one ring, at the generator's pitch of 0.98 um
-proc bank {args} {
-    set segments {}
-    foreach name $::bank_order {
-        lassign [dict get $::resistor_table $name] w l a b
-        lappend segments [list $a $b $w [expr {$l / 2.0}]]
-    }
-    set nx [expr {2 * [llength $segments]}]
-    lassign [lindex $segments 0] a b w length
-    set xs {}
-    for {set k 0} {$k < $nx} {incr k} { lappend xs [expr {($k - ($nx - 1) / 2.0) * 0.98}] }
-    set record [dict create kind bank type nmos nx $nx w $w length $length segments $segments xs $xs \
-        hx [expr {$nx * 0.49 + 0.47}] hy [expr {$length / 2 + 1.14}] ring 1 ringnet vss gap $::ring_gap]
-    return [dict merge $record $args]
-}
-
-set resistor_table {}
-foreach {name w l a b} $resistors { dict set resistor_table $name [list $w $l $a $b] }
-
-# row contents and x placement
-set row_count [llength $rows]
-set bank_row -1
-for {set r 0} {$r < $row_count} {incr r} {
+# x placement: the axis instance centred, then each slot 0.6 um beyond the last; the rmid well keeps
+# well_gap from the rings beside it
+set mirror {}
+for {set r 0} {$r < [llength $rows]} {incr r} {
     set spec [lindex $rows $r]
     set row_type($r) [lindex $spec 0]
-    set row_insts($r) {}
-    foreach item [lrange $spec 1 end] {
-        set record [{*}$item]
-        lappend row_insts($r) $record
-        if {[dict get $record kind] eq "bank"} {
-            set bank_row $r
-            set bank_width [expr {2 * [dict get $record hx]}]
+    set members($r) {}
+    set edge [expr {-$ring_gap / 2}]
+    set gap $ring_gap
+    set axis [lindex $spec 1]
+    if {$axis ne {}} {
+        set name [{*}$axis]
+        dict set inst($name) cx 0.0
+        lappend members($r) $name
+        dict set mirror $name $name
+        set edge [dict get $inst($name) hx]
+        if {[dict get $inst($name) ringnet] eq "rmid"} { set gap $well_gap }
+    }
+    foreach slot [lrange $spec 2 end] {
+        if {$slot eq "|"} {
+            set edge [expr {max($edge, $column - $ring_gap)}]
+            continue
         }
-    }
-}
-
-for {set r 0} {$r < $row_count} {incr r} {
-    set x 0.0
-    if {$bank_row >= 0 && $r < $bank_row && $r >= $bank_row - $bank_rows_below} {
-        set x [expr {$bank_width + 1.0}]
-    }
-    set placed {}
-    set first 1
-    set others 0
-    foreach record $row_insts($r) {
-        if {[dict get $record kind] ne "bank"} { set others [expr {max($others, [dict get $record hy])}] }
-    }
-    foreach record $row_insts($r) {
-        dict set record dy 0.0
-        if {[dict get $record kind] eq "bank"} { dict set record dy [expr {$others + $bank_lift - [dict get $record hy]}] }
-        if {!$first} { set x [expr {$x + [dict get $record gap]}] }
-        set first 0
-        set hx [dict get $record hx]
-        dict set record cx [expr {$x + $hx}]
-        set x [expr {$x + 2 * $hx}]
-        lappend placed $record
-    }
-    set row_insts($r) $placed
-    set row_right($r) $x
-}
-
-# half height of an instance with its well
-proc half_height {record} {
-    if {[dict get $record kind] eq "bank"} { return 3.5 }
-    set hy [dict get $record hy]
-    if {[dict get $record type] eq "pmos" || [dict get $record ringnet] eq "rmid"} { set hy [expr {$hy + 0.31}] }
-    return $hy
-}
-
-# terminals of one instance, local to its centre: net kind y xlo xhi (extendable) vias
-proc terminals {record} {
-    set list {}
-    if {[dict get $record kind] eq "bank"} {
-        set yh [expr {[dict get $record length] / 2 + 0.24}]
-        set k 0
-        foreach segment [dict get $record segments] {
-            foreach net [lrange $segment 0 1] {
-                set x [lindex [dict get $record xs] $k]
-                lappend list [list $net head $yh $x $x 0 [list $x]]
-                incr k
-            }
-        }
-        return $list
-    }
-    set wf [dict get $record wf]
-    set l [dict get $record l]
-    set xs [dict get $record xs]
-    set stripes [dict get $record stripes]
-    set nets [lsort -unique $stripes]
-
-    # strip nets: one metal2 track each where the width allows
-    if {[dict exists $record low_pads]} {
-        foreach net $stripes x $xs { lappend list [list $net sd -0.65 $x $x 0 [list $x]] }
-    } else {
-        set span [expr {$wf / 2 - 0.27}]
-        set tracks {}
-        for {set y [expr {-floor($span / $::pitch) * $::pitch}]} {$y <= $span + 1e-6} {set y [expr {$y + $::pitch}]} {
-            lappend tracks $y
-        }
-        set multi {}
-        set single {}
-        foreach net $nets {
-            if {[llength [lsearch -all -exact $stripes $net]] > 1} { lappend multi $net } else { lappend single $net }
-        }
-        if {$tracks eq {}} { set tracks {0.0} }
-        if {[llength $multi] > [llength $tracks]} { error "too few tracks in a device for $multi" }
-        set unique [expr {[llength $multi] + [llength $single] <= [llength $tracks]}]
-        # spread the tracks: take them from the middle outwards
-        set order [lsort -real -command {apply {{a b} {expr {abs($a) < abs($b) ? -1 : (abs($a) > abs($b) ? 1 : 0)}}}} $tracks]
-        set k 0
-        foreach net [concat $multi $single] {
-            set pos {}
-            foreach s $stripes x $xs { if {$s eq $net} { lappend pos $x } }
-            if {$unique || [lsearch $multi $net] >= 0} {
-                set y [lindex $order $k]
-                incr k
-                set ext 1
+        set names {}
+        set half 0
+        foreach device_spec $slot side {r l} {
+            if {$device_spec eq {}} { lappend names {}; continue }
+            lassign [split $device_spec :] device nf
+            set name $device
+            if {$nf eq {}} {
+                set nf [lindex $dev($device) 2]
             } else {
-                set y [lindex $order [llength $multi]]
-                set ext 0
+                set name ${device}_$r$side
             }
-            lappend list [list $net sd $y [lindex $pos 0] [lindex $pos end] $ext $pos]
+            lappend names [single $name $device $nf $side]
+            set half [expr {max($half, [dict get $inst($name) hx])}]
+        }
+        set centre [expr {$edge + $gap + $half}]
+        set edge [expr {$centre + $half}]
+        set gap $ring_gap
+        lassign $names right left
+        dict set inst($right) cx $centre
+        lappend members($r) $right
+        if {$left ne {}} {
+            dict set inst($left) cx [expr {-$centre}]
+            dict set inst($left) flip 1
+            lappend members($r) $left
+            dict set mirror $right $left
+            dict set mirror $left $right
         }
     }
-
-    # gates: a shared gate on its top bar, a pair's A gates at the top and B gates at the bottom
-    set gy [dict get $record gate_y]
-    set gates [dict get $record gates]
-    set nf [llength $gates]
-    set reach [expr {max(0.0, $l / 2 - 0.22)}]
-    if {[dict get $record shared]} {
-        if {$nf > 1} {
-            set xlo [expr {[lindex $xs 0] + 0.15}]
-            set xhi [expr {[lindex $xs end] - 0.15}]
-        } else {
-            set xlo [expr {-$reach}]
-            set xhi $reach
-        }
-        lappend list [list [lindex $gates 0] gate $gy $xlo $xhi 1 {}]
-    } else {
-        foreach side {1 -1} net [list [dict get $record gate_a] [dict get $record gate_b]] {
-            set pos {}
-            for {set f 0} {$f < $nf} {incr f} {
-                if {[lindex $gates $f] eq $net} {
-                    lappend pos [expr {([lindex $xs $f] + [lindex $xs [expr {$f + 1}]]) / 2}]
-                }
-            }
-            lappend list [list $net split [expr {$side * $gy}] [lindex $pos 0] [lindex $pos end] 1 $pos]
-        }
-    }
-    return $list
+    set row_edge($r) $edge
 }
 
-# a metal3 column in lo..hi clear of those used, as near the target (default the middle) as it can be
-proc free_column {used lo hi {target {}}} {
-    set middle [expr {$target eq {} ? ($lo + $hi) / 2 : $target}]
-    set candidates [list $middle $lo $hi]
-    foreach x $used {
-        lappend candidates [expr {$x - $::column_space}] [expr {$x + $::column_space}]
-    }
-    set best {}
-    foreach c $candidates {
-        if {$c < $lo - 1e-6 || $c > $hi + 1e-6} { continue }
-        set ok 1
-        foreach x $used { if {abs($c - $x) < $::column_space - 1e-6} { set ok 0; break } }
-        if {$ok && ($best eq {} || abs($c - $middle) < abs($best - $middle))} { set best $c }
-    }
-    return $best
+# y placement: row centres from the ring heights and the channels between them
+set y 0.0
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    set hy 0
+    foreach name $members($r) { set hy [expr {max($hy, [dict get $inst($name) hy])}] }
+    set row_hy($r) $hy
+    set channel_lo($r) $y
+    set y [expr {$y + 0.6 + [lindex $channel_tracks $r] * $pitch + 0.4}]
+    if {$r > 0 && $row_type($r) ne $row_type([expr {$r - 1}])} { set y [expr {$y + $type_gap}] }
+    set row_y($r) [expr {$y + $hy}]
+    set y [expr {$y + 2 * $hy}]
+    foreach name $members($r) { dict set inst($name) cy $row_y($r) }
+}
+set channel_lo([llength $rows]) $y
+
+# track j of the channel below row r, or above the last row for r = the number of rows
+proc track {r j} { return [expr {$::channel_lo($r) + 0.6 + $j * $::pitch}] }
+
+# stripe and finger centres of an instance in the cell's um, the left half mirrored
+proc stripe_x {name i} {
+    set record $::inst($name)
+    set x [lindex [dict get $record xs] $i]
+    return [expr {[dict get $record cx] + ([dict get $record flip] ? -$x : $x)}]
 }
 
-# stub columns of every instance: fixed pads first, then the narrowest ranges; a ring that
-# is not bridged to its left neighbour gets a stub of its own
-set stubs {}
-for {set r 0} {$r < $row_count} {incr r} {
-    set previous {}
-    set placed {}
-    foreach record $row_insts($r) {
-        set terms [terminals $record]
-        set chained 0
-        if {[dict get $record ring] && $previous ne {} && [dict get $previous ring] \
-                && [dict get $previous ringnet] eq [dict get $record ringnet]} {
-            set chained 1
-        }
-        dict set record chained $chained
-        if {[dict get $record ring] && !$chained} {
-            set xr [expr {0.15 - [dict get $record hx]}]
-            lappend terms [list [dict get $record ringnet] ring [expr {-[dict get $record dy]}] $xr $xr 0 [list $xr]]
-        }
-        set hx [dict get $record hx]
-        set sorted [lsort -real -index 0 [lmap t $terms {
-            list [expr {([lindex $t 5] ? 1000 : 0) + [lindex $t 4] - [lindex $t 3]}] $t
-        }]]
-        set used {}
-        set routed {}
-        foreach entry $sorted {
-            lassign [lindex $entry 1] net kind y xlo xhi ext pos
-            set target {}
-            if {[dict exists $record left] && [lsearch [dict get $record left] $net] >= 0} { set target $xlo }
-            if {[dict exists $record right] && [lsearch [dict get $record right] $net] >= 0} { set target $xhi }
-            set c [free_column $used $xlo $xhi $target]
-            if {$c eq {} && $ext} {
-                set c [free_column $used [expr {0.15 - $hx}] [expr {$hx - 0.15}]]
-            }
-            if {$c eq {}} { error "no stub column for $net in row $r" }
-            lappend used $c
-            lappend routed [list $net $kind $y $xlo $xhi $pos $c $ext]
-            lappend stubs [list $r $net [expr {[dict get $record cx] + $c}] [expr {$y + [dict get $record dy]}]]
-        }
-        dict set record routed $routed
-        lappend placed $record
-        set previous $record
-    }
-    set row_insts($r) $placed
+proc finger_x {name f} {
+    return [expr {([stripe_x $name $f] + [stripe_x $name [expr {$f + 1}]]) / 2}]
 }
 
-# nets of each row and the rows of each net
-foreach stub $stubs {
-    lassign $stub r net x y
-    dict lappend row_nets $r $net
-    dict lappend net_rows $net $r
-    dict lappend net_xs $net $x
-}
-
-set cap_tops {}
-set cap_bottoms {}
-foreach {name w l top bottom} $capacitors {
-    lassign [dict get $cap_places $name] px py strap
-    dict set cap_strap $name $strap
-    set plate [list $px $py [expr {$px + $w + 1.2}] [expr {$py + $l + 1.2}]]
-    dict set cap_plate $name $plate
-    dict lappend cap_tops $top $name
-    if {[lsearch $trunk_bottoms $name] >= 0} {
-        lassign $plate px1 py1 px2 py2
-        for {set r 0} {$r < $row_count} {incr r} {
-            if {[lsearch [dict get $row_nets $r] $bottom] >= 0} { lappend bottom_rows $r }
-        }
-        dict set bottom_trunk $name [list $bottom [expr {($px1 + $px2) / 2}] $bottom_rows]
-        unset bottom_rows
-    } else {
-        dict lappend cap_bottoms $bottom $name
-    }
-}
-
-set block_width 0
-for {set r 0} {$r < $row_count} {incr r} { set block_width [expr {max($block_width, $row_right($r))}] }
-dict for {name plate} $cap_plate { set block_width [expr {max($block_width, [lindex $plate 2])}] }
-
-# row centres and the bands whose metal4 tracks each row owns
-proc rows_y {extra} {
-    global row_count row_insts row_type row_lo row_hi row_yc band_lo band_hi row_gap well_gap
-    for {set r 0} {$r < $row_count} {incr r} {
-        set hy 0
-        foreach record $row_insts($r) { set hy [expr {max($hy, [half_height $record])}] }
-        set row_hi($r) [expr {$hy + [lindex $extra $r] / 2}]
-        set row_lo($r) [expr {-$row_hi($r)}]
-    }
-    set y [expr {0.5 - $row_lo(0)}]
-    for {set r 0} {$r < $row_count} {incr r} {
-        if {$r > 0} {
-            set gap [expr {$row_type($r) eq $row_type([expr {$r - 1}]) ? $row_gap : $well_gap}]
-            set y [expr {$y + $row_hi([expr {$r - 1}]) + $gap - $row_lo($r)}]
-        }
-        set row_yc($r) $y
-    }
-    for {set r 0} {$r < $row_count} {incr r} {
-        if {$r == 0} {
-            set band_lo($r) [expr {$row_yc(0) + $row_lo(0) - 0.5}]
-        } else {
-            set band_lo($r) [expr {($row_yc($r) + $row_lo($r) + $row_yc([expr {$r - 1}]) + $row_hi([expr {$r - 1}])) / 2}]
-        }
-        if {$r > 0} { set band_hi([expr {$r - 1}]) $band_lo($r) }
-    }
-    set last [expr {$row_count - 1}]
-    set band_hi($last) [expr {$row_yc($last) + $row_hi($last) + 0.5}]
-}
-
-proc tracks_of {r} {
+# metal2 straps of the source and drain nets at a quarter of the finger width above and below the
+# middle, a pair's common source in the middle and at least 0.5 um from the others
+proc straps {name} {
+    set nets [dict get $::inst($name) straps]
+    set q [snap [expr {max([dict get $::inst($name) wf] / 4, [llength $nets] > 2 ? 0.5 : 0.0)}]]
+    set heights [dict get [dict create 1 {0.0} 2 [list $q -$q] 3 [list $q 0.0 -$q]] [llength $nets]]
     set list {}
-    set k [expr {int(ceil(($::band_lo($r) + $::track_margin - 0.25) / $::pitch))}]
-    while {1} {
-        set y [expr {0.25 + $k * $::pitch}]
-        if {$y > $::band_hi($r) - $::track_margin} { break }
-        lappend list $y
-        incr k
-    }
+    foreach net $nets y $heights { lappend list $net $y }
     return $list
 }
 
-proc overlaps {a1 a2 b1 b2 space} {
-    return [expr {$a1 < $b2 + $space && $b1 < $a2 + $space}]
-}
-
-# one metal5 riser for every net that spans rows or reaches a capacitor, clear of the other plates
-proc assign_risers {} {
-    global net_rows net_xs cap_tops cap_bottoms cap_plate cap_strap riser_hints block_width band_lo band_hi
-    set needed {}
-    dict for {net rs} $net_rows {
-        if {[llength [lsort -unique $rs]] > 1 || [dict exists $cap_tops $net] || [dict exists $cap_bottoms $net]} {
-            lappend needed $net
-        }
-    }
-    set first {}
-    set rest {}
-    foreach net $needed { if {[dict exists $riser_hints $net]} { lappend first $net } else { lappend rest $net } }
-    set risers {}
-    foreach net [concat $first $rest] {
-        set rs [lsort -unique -integer [dict get $net_rows $net]]
-        set lo $band_lo([lindex $rs 0])
-        set hi $band_hi([lindex $rs end])
-        set mine {}
-        foreach kind {tops bottoms} {
-            if {[dict exists [set cap_$kind] $net]} {
-                foreach cap [dict get [set cap_$kind] $net] {
-                    lassign [dict get $cap_plate $cap] px1 py1 px2 py2
-                    set yc [expr {($py1 + $py2) / 2 + [dict get $cap_strap $cap]}]
-                    set lo [expr {min($lo, $yc)}]
-                    set hi [expr {max($hi, $yc)}]
-                    if {$kind eq "bottoms"} { lappend mine $cap }
-                }
-            }
-        }
-        set fat [dict exists $cap_tops $net]
-        set loud [expr {[lsearch $::quiet $net] < 0}]
-        if {[dict exists $riser_hints $net]} {
-            set preferred [dict get $riser_hints $net]
-        } else {
-            set xs [dict get $net_xs $net]
-            set preferred [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
-        }
-        set found {}
-        for {set k 0} {$k < 2000} {incr k} {
-            set step [expr {($k + 1) / 2 * ($k % 2 ? 1 : -1) * 0.25}]
-            set x [expr {$preferred + $step}]
-            if {$x < 0.3 || $x > $block_width - 0.3} { continue }
-            set ok 1
-            dict for {other entry} $risers {
-                lassign $entry ox olo ohi ofat oloud
-                set space [expr {$loud && $oloud ? $::column_space + 0.2 * ($fat || $ofat) : $::quiet_space}]
-                if {[overlaps $lo $hi $olo $ohi 0.6] && abs($x - $ox) < $space} { set ok 0; break }
-            }
-            if {!$ok} { continue }
-            dict for {cap plate} $cap_plate {
-                lassign $plate px1 py1 px2 py2
-                if {![overlaps $lo $hi $py1 $py2 0.5]} { continue }
-                if {[lsearch $mine $cap] >= 0} {
-                    if {$x < $px1 + 0.5 || $x > $px2 - 0.5} { set ok 0; break }
-                } elseif {$x > $px1 - 0.9 && $x < $px2 + 0.9} {
-                    set ok 0; break
-                }
-            }
-            if {$ok} { set found $x; break }
-        }
-        if {$found eq {}} { error "no riser column for $net" }
-        dict set risers $net [list $found $lo $hi $fat $loud]
-    }
-    return $risers
-}
-
-# capacitors whose plate covers tracks of row r and takes its trunk of net on one of them
-proc plate_taps {r net} {
-    set list {}
-    if {![info exists ::bottom_trunk]} { return $list }
-    dict for {cap entry} $::bottom_trunk {
-        if {[lindex $entry 0] eq $net && [lsearch [lindex $entry 2] $r] >= 0 && [plate_tracks $r $cap] ne {}} {
-            lappend list $cap
-        }
-    }
-    return $list
-}
-
-proc plate_tracks {r cap} {
-    lassign [dict get $::cap_plate $cap] px1 py1 px2 py2
-    return [lmap t [tracks_of $r] { expr {$t > $py1 + 0.5 && $t < $py2 - 0.5 ? $t : [continue]} }]
-}
-
-# metal4 trunks of row r, the longest first, each on the free track nearest its terminals
-proc assign_tracks {r risers} {
-    global stubs
-    set spans {}
-    foreach stub $stubs {
-        lassign $stub sr net x y
-        if {$sr != $r} { continue }
-        dict lappend spans $net $x
-        dict lappend heights $net [expr {$::row_yc($r) + $y}]
-    }
-    set order {}
-    dict for {net xs} $spans {
-        if {[dict exists $risers $net]} { lappend xs [lindex [dict get $risers $net] 0] }
-        foreach cap [plate_taps $r $net] { lappend xs [lindex [dict get $::bottom_trunk $cap] 1] }
-        lassign [span [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]] x1 x2
-        set ys [dict get $heights $net]
-        set ym [expr {[tcl::mathop::+ {*}$ys] / [llength $ys]}]
-        lappend order [list $net $x1 $x2 $ym [expr {$x2 - $x1 + ([lsearch $::quiet $net] >= 0 ? 1000 : 0)}]]
-    }
-    set order [lsort -real -decreasing -index 4 $order]
-    set taken {}
-    set result {}
-    set overflow 0
-    foreach item $order {
-        lassign $item net x1 x2 ym
-        set best {}
-        set tracks [tracks_of $r]
-        foreach cap [plate_taps $r $net] { set tracks [plate_tracks $r $cap] }
-        # a quiet net needs the tracks beside it free, and keeps them
-        set reach [expr {[lsearch $::quiet $net] >= 0 ? 1 : 0}]
-        foreach t $tracks {
-            set free 1
-            for {set k -$reach} {$k <= $reach} {incr k} {
-                set u [format %.3f [expr {$t + $k * $::pitch}]]
-                if {![dict exists $taken $u]} { continue }
-                foreach span [dict get $taken $u] {
-                    lassign $span s1 s2 sq
-                    if {($k == 0 || !$sq) && [overlaps $x1 $x2 $s1 $s2 0.3]} { set free 0; break }
-                }
-            }
-            if {$free && ($best eq {} || abs($t - $ym) < abs($best - $ym))} { set best $t }
-        }
-        if {$best eq {}} { incr overflow; continue }
-        dict lappend taken [format %.3f $best] [list $x1 $x2 0]
-        if {$reach} {
-            foreach k {-1 1} { dict lappend taken [format %.3f [expr {$best + $k * $::pitch}]] [list $x1 $x2 1] }
-        }
-        dict set result $net [list $best $x1 $x2]
-    }
-    return [list $overflow $result]
-}
-
-# rows get taller until every net of a row has a track
-set extra [lrepeat $row_count 0.0]
-for {set pass 0} {$pass < 6} {incr pass} {
-    rows_y $extra
-    set risers [assign_risers]
-    set short 0
-    for {set r 0} {$r < $row_count} {incr r} {
-        lassign [assign_tracks $r $risers] overflow trunks($r)
-        if {$overflow} {
-            lset extra $r [expr {[lindex $extra $r] + $overflow * $pitch + 0.5}]
-            set short 1
-        }
-    }
-    if {!$short} { break }
-}
-if {$short} { error "tracks still short after $pass passes" }
-
-# the divider must clear the first row that is not moved aside for it
-set below [expr {$bank_row - $bank_rows_below - 1}]
-if {$bank_row >= 0 && $below >= 0} {
-    foreach record $row_insts($bank_row) {
-        if {[dict get $record kind] ne "bank"} { continue }
-        set bottom [expr {$row_yc($bank_row) + [dict get $record dy] - [dict get $record hy]}]
-        if {$bottom < $row_yc($below) + $row_hi($below) + $ring_gap} { error "the divider reaches row $below: raise bank_lift" }
-    }
-}
+proc stripes_of {name net} { return [lsearch -all -exact [dict get $::inst($name) stripes] $net] }
 
 # a stale cell from an earlier run would be loaded instead of built afresh
 file delete -force bedsha_opamp.mag
@@ -754,185 +343,414 @@ proc place_cell {name cx cy {origin_ll {}}} {
     select clear
 }
 
-# devices, their straps and stubs
-for {set r 0} {$r < $row_count} {incr r} {
-    set yc $row_yc($r)
-    set index 0
-    set previous {}
-    foreach record $row_insts($r) {
-        set name x${r}_$index
-        incr index
-        set cx [dict get $record cx]
-        set cy [expr {$yc + [dict get $record dy]}]
-        set hx [dict get $record hx]
-        box values 0 0 0 0
-        if {[dict get $record kind] eq "bank"} {
-            magic::gencell sg13g2::rppd $name w [dict get $record w] l [dict get $record length] \
-                nx [dict get $record nx] bar 0 vias 0 guard 1
-            place_cell $name $cx $cy
-            set xs [dict get $record xs]
-            set yb [expr {$cy - [dict get $record length] / 2 - 0.24}]
-            for {set k 0} {$k < [llength $xs]} {incr k 2} {
-                rect metal1 [expr {$cx + [lindex $xs $k] - 0.23}] [expr {$yb - 0.145}] \
-                    [expr {$cx + [lindex $xs [expr {$k + 1}]] + 0.23}] [expr {$yb + 0.145}]
-            }
-        } else {
-            set nf [dict get $record nf]
-            set l [dict get $record l]
-            set options [list w [dict get $record wf] l $l nf $nf guard [dict get $record ring] \
-                conn_gates [expr {[dict get $record shared] && $nf > 1}] viasrc 0 viadrn 0 viagate 0]
-            if {[dict exists $record low_pads]} { lappend options botc 0 }
-            magic::gencell sg13g2::sg13_lv_[dict get $record type] $name {*}$options
-            if {[dict exists $record origin_ll]} {
-                place_cell $name $cx $cy [dict get $record origin_ll]
-            } else {
-                place_cell $name $cx $cy
-            }
-
-            # gate contacts widened to hold a via and to pass the metal1 minimum area
-            set xs [dict get $record xs]
-            set gy [dict get $record gate_y]
-            set half [expr {max(0.22, $l / 2 - 0.07)}]
-            set sides [expr {[dict exists $record low_pads] ? {1} : {1 -1}}]
-            foreach side $sides {
-                set y [expr {$cy + $side * $gy}]
-                if {[dict get $record shared] && $nf > 1} {
-                    rect metal1 [expr {$cx + [lindex $xs 0]}] [expr {$y - 0.105}] [expr {$cx + [lindex $xs end]}] [expr {$y + 0.105}]
-                }
-                for {set f 0} {$f < $nf} {incr f} {
-                    set fx [expr {$cx + ([lindex $xs $f] + [lindex $xs [expr {$f + 1}]]) / 2}]
-                    rect metal1 [expr {$fx - $half}] [expr {$y - 0.105}] [expr {$fx + $half}] [expr {$y + 0.105}]
-                }
-            }
-        }
-
-        # rings of neighbours on the same net are bridged on metal1 at the row's centre
-        if {[dict get $record chained]} {
-            set x1 [expr {[dict get $previous cx] + [dict get $previous hx] - 0.15}]
-            set x2 [expr {$cx - $hx + 0.15}]
-            rect metal1 $x1 [expr {$yc - 0.15}] $x2 [expr {$yc + 0.15}]
-        }
-
-        foreach term [dict get $record routed] {
-            lassign $term net kind y xlo xhi pos c ext
-            set ty [lindex [dict get $trunks($r) $net] 0]
-            set sy [expr {$cy + $y}]
-            set sx [expr {$cx + $c}]
-            switch $kind {
-                sd {
-                    # pads sharing a track stand upright where the strips are close
-                    if {!$ext && [dict get $record wf] >= 0.8} {
-                        vwire metal2 $sx $sy $sy
-                    } else {
-                        hwire metal2 [expr {$cx + min($xlo, $c)}] [expr {$cx + max($xhi, $c)}] $sy
-                    }
-                    foreach p $pos {
-                        via via1 [expr {$cx + $p}] $sy
-                        if {[dict exists $record low_pads]} {
-                            rect metal1 [expr {$cx + $p - 0.13}] [expr {$cy - 0.02}] [expr {$cx + $p + 0.13}] [expr {$sy - 0.15}]
-                        }
-                    }
-                }
-                gate {
-                    set vx [expr {$cx + min(max($c, $xlo), $xhi)}]
-                    via via1 $vx $sy
-                    hwire metal2 $vx $sx $sy
-                }
-                split {
-                    foreach p $pos { via via1 [expr {$cx + $p}] $sy }
-                    hwire metal2 [expr {$cx + min([lindex $pos 0], $c)}] [expr {$cx + max([lindex $pos end], $c)}] $sy
-                }
-                ring {
-                    rect metal1 [expr {$sx - 0.105}] [expr {$sy - 0.2}] [expr {$sx + 0.105}] [expr {$sy + 0.2}]
-                    vwire metal2 $sx $sy $sy
-                    via via1 $sx $sy
-                }
-                head {
-                    rect metal1 [expr {$sx - 0.23}] [expr {$sy - 0.2}] [expr {$sx + 0.23}] [expr {$sy + 0.2}]
-                    via via1 $sx $sy
-                    hwire metal2 $sx $sx $sy
-                }
-            }
-            via via2 $sx $sy
-            vwire metal3 $sx $sy $ty
-            via via3 $sx $ty
-        }
-        set previous $record
-    }
-}
-
-# wells of the pmos rows, one piece where rows meet
-for {set r 0} {$r < $row_count} {incr r} {
-    if {$row_type($r) ne "pmos"} { continue }
-    set members [lmap record $row_insts($r) { expr {[dict get $record kind] eq "bank" ? [continue] : $record} }]
-    set first [lindex $members 0]
-    set last [lindex $members end]
-    set x1 [expr {[dict get $first cx] - [dict get $first hx] - 0.31}]
-    set x2 [expr {[dict get $last cx] + [dict get $last hx] + 0.31}]
-    set y1 [expr {$row_yc($r) + $row_lo($r)}]
-    set y2 [expr {$row_yc($r) + $row_hi($r)}]
-    if {$r > 0 && $row_type([expr {$r - 1}]) eq "pmos"} { set y1 $band_lo($r) }
-    if {$r < $row_count - 1 && $row_type([expr {$r + 1}]) eq "pmos"} { set y2 $band_hi($r) }
-    rect nwell $x1 $y1 $x2 $y2
-}
-
-# trunks on metal4
-for {set r 0} {$r < $row_count} {incr r} {
-    dict for {net trunk} $trunks($r) {
-        lassign $trunk ty x1 x2
-        hwire metal4 [expr {$x1 + 0.15}] [expr {$x2 - 0.15}] $ty
-    }
-}
-
-# plates that take a via4 from the trunk beneath
-for {set r 0} {$r < $row_count} {incr r} {
-    dict for {net trunk} $trunks($r) {
-        foreach cap [plate_taps $r $net] {
-            via via4 [lindex [dict get $bottom_trunk $cap] 1] [lindex $trunk 0]
-            lappend tapped $cap
-        }
-    }
-}
-if {[info exists bottom_trunk]} {
-    dict for {cap entry} $bottom_trunk {
-        if {![info exists tapped] || [lsearch $tapped $cap] < 0} { error "no trunk beneath $cap" }
-    }
-}
-
-# capacitors, their top plates on TopMetal1 to the riser beside them
-set riser_ends {}
-foreach {name w l top bottom} $capacitors {
-    lassign [dict get $cap_plate $name] px1 py1 px2 py2
+# devices, gate contacts, straps, diodes and sources tied to the ring
+foreach name [array names inst] {
+    set record $inst($name)
+    dict with record {}
     box values 0 0 0 0
-    set options [list w $w l $l]
-    if {$l > 30} { lappend options lmax $l }
-    if {$w > 30} { lappend options wmax $w }
-    magic::gencell sg13g2::cap_cmim $name {*}$options
-    set cx [expr {($px1 + $px2) / 2}]
-    set cy [expr {($py1 + $py2) / 2}]
-    place_cell $name $cx $cy
-    set xr [lindex [dict get $risers $top] 0]
-    set reach [expr {$xr > $cx ? $xr + 0.8 : $xr - 0.8}]
-    set ys [expr {$cy + [dict get $cap_strap $name]}]
-    rect metal6 $cx [expr {$ys - 1.0}] $reach [expr {$ys + 1.0}]
-    via via5 $xr $ys
-    dict lappend riser_ends $top $ys
-    dict lappend riser_ends $bottom $cy
+    set options [list w $wf l $l nf $nf guard $ring conn_gates [expr {$shared && $nf > 1}] viasrc 0 viadrn 0 viagate 0]
+    if {!$ring} { lappend options botc 0 }
+    magic::gencell sg13g2::sg13_lv_$type $name {*}$options
+    if {$flip} {
+        select cell $name
+        sideways
+        select clear
+    }
+    if {$ring} {
+        place_cell $name $cx $cy
+    } else {
+        place_cell $name $cx $cy [list [expr {-$l / 2 - 0.68}] -0.56]
+    }
+
+    # gate contacts widened to hold a via and to pass the metal1 minimum area
+    set half [expr {max(0.22, $l / 2 - 0.07)}]
+    foreach side [expr {$ring ? {1 -1} : {1}}] {
+        set y [expr {$cy + $side * $gy}]
+        if {$shared && $nf > 1} {
+            rect metal1 [stripe_x $name 0] [expr {$y - 0.105}] [stripe_x $name $nf] [expr {$y + 0.105}]
+        }
+        for {set f 0} {$f < $nf} {incr f} {
+            set fx [finger_x $name $f]
+            rect metal1 [expr {$fx - $half}] [expr {$y - 0.105}] [expr {$fx + $half}] [expr {$y + 0.105}]
+        }
+    }
+
+    # a dummy's gate tied to its outer strip, the pair's source, so that the dummy is shorted
+    foreach f [expr {[dict exists $record dummies] ? $dummies : {}}] {
+        set outer [stripe_x $name [expr {$f == 0 ? 0 : $nf}]]
+        set x [finger_x $name $f]
+        set inward [expr {$x > $outer ? 1 : -1}]
+        rect metal1 [expr {$outer - $inward * 0.13}] [expr {$cy + $wf / 2 - 0.5}] [expr {$x + $inward * 0.22}] [expr {$cy + $gy + 0.105}]
+    }
+
+    if {$ring && $ringnet ni $straps && [lindex $stripes end] eq $ringnet} {
+        set x [stripe_x $name $nf]
+        rect metal1 $x [expr {$cy - 0.1}] [expr {$cx + ($flip ? -1 : 1) * ($hx - 0.15)}] [expr {$cy + 0.1}]
+    }
+
+    foreach {net dy} [straps $name] {
+        set y [expr {$cy + $dy}]
+        set is [stripes_of $name $net]
+        set xs [lmap i $is { stripe_x $name $i }]
+        if {!$ring} {
+            set y [expr {$cy - 0.65}]
+            foreach x $xs { rect metal1 [expr {$x - 0.13}] [expr {$cy - 0.02}] [expr {$x + 0.13}] [expr {$y - 0.15}] }
+        }
+        if {$net eq $ringnet && $ring} {
+            set xs [concat [expr {$cx - $hx + 0.15}] $xs [expr {$cx + $hx - 0.15}]]
+            foreach x [list [lindex $xs 0] [lindex $xs end]] {
+                rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
+            }
+        }
+        foreach x $xs { via via1 $x $y }
+        set xs [lsort -real $xs]
+        hwire metal2 [lindex $xs 0] [lindex $xs end] $y
+        dict set inst($name) strap_$net $y
+
+        # a diode: the top gate contact down to its strap beside the first of its strips
+        if {$shared && [lindex $gates 0] eq $net} {
+            if {$dy <= 0} { error "$name: a diode's drain must be the top strap" }
+            set i [lindex $is 0]
+            set x [finger_x $name [expr {$i < $nf ? $i : $i - 1}]]
+            via via1 $x [expr {$cy + $gy}]
+            vwire metal2 $x [expr {$cy + $gy}] $y
+            hwire metal2 [stripe_x $name $i] $x $y
+        }
+    }
 }
 
-# risers on metal5
-dict for {net riser} $risers {
-    lassign $riser x
-    set ys {}
-    if {[dict exists $riser_ends $net]} { set ys [dict get $riser_ends $net] }
-    foreach r [lsort -unique -integer [dict get $net_rows $net]] {
-        set ty [lindex [dict get $trunks($r) $net] 0]
-        via via4 $x $ty
-        lappend ys $ty
+# rings of neighbours on the same net are bridged on metal1 at the row's centre, and the outermost
+# reach the supply spines at both edges
+set spine 0
+for {set r 0} {$r < [llength $rows]} {incr r} { set spine [expr {max($spine, $row_edge($r) + 1.5)}] }
+for {set r 0} {$r < [llength $rows]} {incr r} {
+    set order [lsort -real -index 1 [lmap name $members($r) { list $name [dict get $inst($name) cx] }]]
+    set previous {}
+    foreach item $order {
+        set name [lindex $item 0]
+        set record $inst($name)
+        if {![dict get $record ring]} {
+            set previous {}
+            continue
+        }
+        if {$previous ne {} && [dict get $inst($previous) ringnet] eq [dict get $record ringnet]} {
+            set x1 [expr {[dict get $inst($previous) cx] + [dict get $inst($previous) hx] - 0.15}]
+            set x2 [expr {[dict get $record cx] - [dict get $record hx] + 0.15}]
+            rect metal1 $x1 [expr {$row_y($r) - 0.15}] $x2 [expr {$row_y($r) + 0.15}]
+        }
+        set previous $name
     }
-    vwire metal5 $x [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]
-    dict set riser_span $net [list [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys]]
+    foreach end {0 end} sign {-1 1} {
+        set name [lindex $order $end 0]
+        set x [expr {[dict get $inst($name) cx] + $sign * ([dict get $inst($name) hx] - 0.15)}]
+        rect metal1 $x [expr {$row_y($r) - 0.15}] [expr {$sign * $spine}] [expr {$row_y($r) + 0.15}]
+    }
 }
+set first_pmos [lsearch -exact [lmap r [lsort -integer [array names row_type]] { set row_type($r) }] pmos]
+set last [expr {[llength $rows] - 1}]
+set nmos_top [expr {$row_y([expr {$first_pmos - 1}]) + $row_hy([expr {$first_pmos - 1}])}]
+set pmos_bottom [expr {$row_y($first_pmos) - $row_hy($first_pmos)}]
+set pmos_top [expr {$row_y($last) + $row_hy($last)}]
+foreach sign {-1 1} {
+    rect metal1 [expr {$sign * $spine - 0.5}] [expr {$row_y(0) - 0.5}] [expr {$sign * $spine + 0.5}] $nmos_top
+    rect metal1 [expr {$sign * $spine - 0.5}] $pmos_bottom [expr {$sign * $spine + 0.5}] $pmos_top
+}
+
+# one well for the pmos rows
+set right 0
+for {set r $first_pmos} {$r < [llength $rows]} {incr r} {
+    foreach name $members($r) {
+        set right [expr {max($right, abs([dict get $inst($name) cx]) + [dict get $inst($name) hx])}]
+    }
+}
+rect nwell [expr {-$right - 0.31}] [expr {$pmos_bottom - 0.31}] [expr {$right + 0.31}] [expr {$pmos_top + 0.31}]
+
+# the divider: three rppd arrays of 24 um segments at the generator's pitch of 0.98 um, upside down so
+# that the heads face the channel below; each resistor is four segments in series, joined at the far
+# end after even segments and at the heads after odd ones. Rr holds R2 then R1 outwards, Rl is its
+# mirror image with R4 and R3, and Rc holds R6, R7 and R5 from the left.
+set segment 24
+set top_channel [llength $rows]
+set bank_y [expr {[track $top_channel [lindex $channel_tracks $top_channel]] + 0.5 + $segment / 2 + 1.45}]
+foreach {name count cx flip} [list Rc 12 0.0 0 Rr 8 12.25 0 Rl 8 -12.25 1] {
+    set xs {}
+    for {set k 0} {$k < $count} {incr k} { lappend xs [expr {($k - ($count - 1) / 2.0) * 0.98}] }
+    set inst($name) [dict create xs $xs cx $cx cy $bank_y flip $flip head_y [expr {$bank_y - $segment / 2 - 0.24}]]
+    box values 0 0 0 0
+    magic::gencell sg13g2::rppd $name w 0.5 l $segment nx $count bar 0 vias 0 guard 1
+    select cell $name
+    upsidedown
+    if {$flip} { sideways }
+    select clear
+    place_cell $name $cx $bank_y
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set y [expr {$bank_y + ($k % 2 ? -1 : 1) * ($segment / 2 + 0.24)}]
+        set x1 [expr {$cx + ($flip ? -1 : 1) * [lindex $xs $k]}]
+        set x2 [expr {$cx + ($flip ? -1 : 1) * [lindex $xs [expr {$k + 1}]]}]
+        rect metal1 [expr {min($x1, $x2) - 0.23}] [expr {$y - 0.145}] [expr {max($x1, $x2) + 0.23}] [expr {$y + 0.145}]
+    }
+    foreach k [list 0 3 7 [expr {$count - 1}]] {
+        set x [expr {$cx + ($flip ? -1 : 1) * [lindex $xs $k]}]
+        set y [dict get $inst($name) head_y]
+        rect metal1 [expr {$x - 0.23}] [expr {$y - 0.2}] [expr {$x + 0.23}] [expr {$y + 0.2}]
+        via via1 $x $y
+        hwire metal2 $x $x $y
+    }
+}
+dict set mirror Rr Rl
+dict set mirror Rl Rr
+
+# capacitors: w and l in um and their centre; C2 and C4 are the mirror images of C1 and C3. C1 lies over
+# the sinks and cascodes that its bottom plate serves, C3 over the tracks beside the divider, C6 below the
+# lowest row; each bottom plate covers a track of its net.
+set capacitors [list \
+    C1 30  32  [dict get $inst(M7) cx] $row_y(1) \
+    C3 5.8 5.8 27.5 [expr {$channel_lo($top_channel) + 3.7}] \
+    C6 18  18  0.0 [expr {[track 0 0] - 8.6}]]
+foreach {name w l x y} $capacitors {
+    set copies [list $name $x]
+    if {$name ne "C6"} {
+        set other [dict get {C1 C2 C3 C4} $name]
+        lappend copies $other [expr {-$x}]
+        dict set mirror $name $other
+        dict set mirror $other $name
+    }
+    foreach {cap cx} $copies {
+        dict set cap_box $cap [list [expr {$cx - $w / 2 - 0.6}] [expr {$y - $l / 2 - 0.6}] [expr {$cx + $w / 2 + 0.6}] [expr {$y + $l / 2 + 0.6}]]
+        box values 0 0 0 0
+        set options [list w $w l $l]
+        if {$l > 30} { lappend options lmax $l }
+        magic::gencell sg13g2::cap_cmim $cap {*}$options
+        place_cell $cap $cx $y
+    }
+}
+
+# the terminals that a reference names (REF@X: taken along its metal2 to x = X first): INST.NET.k is the k-th strip of a source or drain net on its
+# strap, INST.g.k and INST.gl.k the k-th finger's shared gate contact at the top and at the bottom,
+# INST.GATE.k the top contact of the k-th finger on that gate net of a pair, INST.h.k the k-th head of a
+# divider array; k may be negative (from the end) or * for all
+proc terminals {ref} {
+    lassign [split $ref .] name what k
+    set record $::inst($name)
+    set cy [dict get $record cy]
+    set list {}
+    if {$what eq "h"} {
+        foreach x [dict get $record xs] {
+            lappend list [list [expr {[dict get $record cx] + ([dict get $record flip] ? -$x : $x)}] [dict get $record head_y] 0]
+        }
+    } elseif {$what in {g gl} || ($what in [dict get $record gates] && $what ni [dict get $record stripes])} {
+        set y [expr {$cy + ($what eq "gl" ? -1 : 1) * [dict get $record gy]}]
+        set fingers [lsearch -all -exact [dict get $record gates] [expr {$what in {g gl} ? [lindex [dict get $record gates] 0] : $what}]]
+        foreach f $fingers { lappend list [list [finger_x $name $f] $y 1] }
+    } else {
+        set y [dict get $record strap_$what]
+        foreach i [stripes_of $name $what] { lappend list [list [stripe_x $name $i] $y 0] }
+    }
+    if {$list eq {}} { error "$ref names no terminal" }
+    if {$k eq "*"} { return $list }
+    if {$k < 0} { set k end-[expr {-1 - $k}] }
+    return [list [lindex $list $k]]
+}
+
+# metal3 from each terminal to a metal4 track; returns their x
+proc drop {ref ty} {
+    lassign [split $ref @] ref jog
+    set xs {}
+    foreach terminal [terminals $ref] {
+        lassign $terminal x y gate
+        if {$gate} {
+            via via1 $x $y
+            hwire metal2 $x $x $y
+        }
+        if {$jog ne {}} {
+            hwire metal2 $x [expr {$::side * $jog}] $y
+            set x [expr {$::side * $jog}]
+        }
+        via via2 $x $y
+        vwire metal3 $x $y $ty
+        via via3 $x $ty
+        lappend xs $x
+    }
+    return $xs
+}
+
+# one net: {riser X} a metal5 riser through its trunks, {R J terminals-or-x...} a metal4 trunk on track J
+# of the channel below row R (J/K: track K in the mirrored half), {top CAP ?Y?} a TopMetal1 strap from a
+# capacitor's top plate (at its centre) to the riser, {to Y} a riser end, {plate X R J} a via4 into a bottom plate above
+# that track
+proc route {net items} {
+    set net [mirror_net $net]
+    set riser {}
+    set ys {}
+    foreach item $items {
+        if {[lindex $item 0] eq "riser"} { set riser [expr {$::side * [lindex $item 1]}] }
+    }
+    foreach item $items {
+        lassign $item kind
+        switch $kind {
+            riser {}
+            to { lappend ys [lindex $item 1] }
+            top {
+                lassign $item - cap y
+                lassign [dict get $::cap_box [mirror_name $cap]] x1 y1 x2 y2
+                set cx [expr {($x1 + $x2) / 2}]
+                if {$y eq {}} { set y [expr {($y1 + $y2) / 2}] }
+                rect metal6 $cx [expr {$y - 1.0}] [expr {$riser + ($riser > $cx ? 0.8 : -0.8)}] [expr {$y + 1.0}]
+                via via5 $riser $y
+                lappend ys $y
+            }
+            plate {
+                lassign $item - x r j
+                set x [expr {$::side * $x}]
+                via via4 $x [track $r $j]
+                hwire metal4 $x $x [track $r $j]
+            }
+            default {
+                lassign $item r j
+                lassign [split $j /] right left
+                set y [track $r [expr {$::side < 0 && $left ne {} ? $left : $right}]]
+                set xs {}
+                foreach ref [lrange $item 2 end] {
+                    if {[string is double $ref]} {
+                        lappend xs [expr {$::side * $ref}]
+                    } else {
+                        lappend xs {*}[drop [mirror_ref $ref] $y]
+                    }
+                }
+                if {$riser ne {}} {
+                    lappend xs $riser
+                    via via4 $riser $y
+                    lappend ys $y
+                }
+                set x1 [tcl::mathfunc::min {*}$xs]
+                set x2 [tcl::mathfunc::max {*}$xs]
+                hwire metal4 $x1 $x2 $y
+                dict lappend ::trunks $net [list $y $x1 $x2]
+            }
+        }
+    }
+    if {$riser ne {}} { vwire metal5 $riser [tcl::mathfunc::min {*}$ys] [tcl::mathfunc::max {*}$ys] }
+}
+
+# the right half as written, then its mirror: x to -x, each instance to its counterpart, p and n swapped
+set side 1
+proc mirror_net {net} { return [expr {$::side > 0 ? $net : [string map {_p _n o1p o1n sp sn outp outn} $net]}] }
+proc mirror_name {name} {
+    if {$::side > 0 || ![dict exists $::mirror $name]} { return $name }
+    return [dict get $::mirror $name]
+}
+proc mirror_ref {ref} {
+    lassign [split $ref .] name what k
+    return [mirror_name $name].[mirror_net $what].$k
+}
+proc half {script} {
+    foreach ::side {1 -1} { uplevel 1 $script }
+    set ::side 1
+}
+
+# the differential path, drawn once and mirrored
+half {
+    route sp {
+        {1 1 M9_0r.sp.0 M9_0r.sp.2 M9_0r.sp.4 M9_0r.sp.6} {plate 38.26 1 1}
+        {2 1 M9_1r.sp.0 M9_1r.sp.2 M9_1r.sp.4 M9_1r.sp.6 M7.sp.0 M7.sp.5 M7.sp.10 M7.sp.15 M7.sp.19} {plate 38.26 2 1}
+    }
+    route o1p {
+        {riser 18.9} {3 0 M7.o1p.1 M7.o1p.6 M7.o1p.11 M7.o1p.16 M11.gl.2 M11.gl.5}
+        {5 0/1 M15_M16.o1p.*} {6 0/1 Mr1_Mr2.o1p.0 Mr3_5r.o1p.* Mr3_5l.o1p.0}
+        {8 0 M3.o1p.1 M3.o1p.6 M3.o1p.11 M3.o1p.15}
+    }
+    route fold_p {
+        {riser 17.4} {3 1/2 M1_M2.fold_p.* Md1.fold_p.0 Mc1.fold_p.0}
+        {9 0 M3.fold_p.0 M3.fold_p.7 M3.fold_p.14 M5.fold_p.1 M5.fold_p.4 M5.fold_p.7}
+        {10 0 M5.fold_p.0 M5.fold_p.3 M5.fold_p.6 M5a_10r.fold_p.1 M5a_10r.fold_p.3 M5a_10r.fold_p.5}
+        {11 0 M5a_10r.fold_p.0 M5a_10r.fold_p.2 M5a_10r.fold_p.4 M5a_11r.fold_p.1 M5a_11r.fold_p.3 M5a_11r.fold_p.5}
+    }
+    route outp {
+        {riser 21.0} {top C1} {4 0 M11.outp.0 M11.outp.2 M11.outp.4}
+        {12 0 M13_12r.outp.0 M13_12r.outp.9 M13_12r.outp.18}
+        {14 0 M13_13r.outp.0 M13_13r.outp.9 M13_13r.outp.18 Rr.h.7} {top C3}
+    }
+    route vdd { {riser 12.0} {4 0 Mc1.vdd.0} {9 3 M20.vdd.0} }
+}
+
+# the input pair, the common-mode sense pair and the reset switches, whose halves meet on the axis
+route inp { {4 0 M1_M2.inp.*} }
+route inn { {4 1 M1_M2.inn.*} }
+route tail { {3 3 M0c.tail.3 M0c.tail.8 M0c.tail.12 M0c.tail.17 M1_M2.tail.0 M1_M2.tail.5 M1_M2.tail.10 Md1.tail.0 Md2.tail.0} }
+route tailc {
+    {1 2 M0a.tailc.1 M0a.tailc.5 M0a.tailc.9 M0b.tailc.1 M0b.tailc.5 M0b.tailc.9}
+    {2 1 M0b.tailc.1 M0b.tailc.5 M0b.tailc.9 M0c.tailc.2 M0c.tailc.7 M0c.tailc.12 M0c.tailc.17}
+}
+route ns { {4 7 M15_M16.ns.* M18.ns.0 M18.ns.3} }
+route p1r { {riser 10.0} {5 8 Mr3_5r.gl.* Mr3_5l.gl.*} {6 1 Mri2.p1r.0} {10 7 Mri1.p1r.0} }
+route p1rb { {riser -10.0} {5 9 Mr1_Mr2.gl.0 Mr1_Mr2.gl.3 Mri2.gl.0} {11 4 Mri1.g.0} }
+
+# bias
+route ibias {
+    {riser 14.0} {1 1 M0a.g.4 M0a.g.15 M0b.gl.4 M0b.gl.15}
+    {4 4 Mb0c.ibias.0 Mb0.g.1 Mb8.g.1 Mb1.g.1 Mb19.gl.1 Mb16.gl.2 Mb21.gl.1}
+}
+route vbs {
+    {riser -14.0} {1 0 M9_0r.g.3 M9_0r.g.10 M9_1r.gl.3 M9_1r.gl.10 M10_0l.g.3 M10_0l.g.10 M10_1l.gl.3 M10_1l.gl.10}
+    {5 5 Mb23.g.0 Mb23c.vbs.0} {9 5 Mb24.vbs.0}
+}
+route vbcn {
+    {riser 15.4} {2 0 M7.gl.5 M7.gl.15 M7.gl.25 M7.gl.35 M8.gl.5 M8.gl.15 M8.gl.25 M8.gl.35}
+    {5 6 Mb6.vbcn.0} {6 2 Mb23c.g.4} {9 6 Mb5.vbcn.0}
+}
+route vtc {
+    {riser -15.4} {2 2 M0c.gl.9 M0c.gl.30} {4 3 Mb0c.g.3 Mb1c.g.3} {5 3 Mb19c.g.3 Mb21c.g.3 Mb15.vtc.0}
+    {10 4 Mb14.vtc.0} {11 3 Ms1.vtc.0}
+}
+route vcmo { {riser 9.0} {4 2 Md1.g.0 Md2.g.0} {14 2 Rc.h.0} }
+route vbcp { {riser 56.3} {4 0 Mb8.vbcp.0 Mb8.vbcp.2} {9 1 M3.g.10 M3.g.25 M4.g.10 M4.g.25 M20c.gl.3} {10 5 Mb9.vbcp.0} }
+route vbp {
+    {riser -56.3} {4 0 Mb1c.vbp.0}
+    {10 3 Mb2.vbp.0 Mb14.g.0 Mb5.g.0 Mb24.g.0 Mc0.g.0 Mb10.gl.0 Mb17.gl.4} {11 2 Mt0.gl.0}
+}
+route vrep { {riser -30.5} {4 1 M19.g.1} {5 7 Mb18.vrep.0 Mb7.gl.0} {10 5 Mb17.vrep.0} }
+route b0s { {3 4 Mb0c.b0s.0 Mb0.b0s.0} }
+route b1s { {3 4 Mb1c.b1s.0 Mb1.b1s.0} }
+route b19s { {4 5 Mb19c.b19s.0 Mb19.b19s.1} }
+route b21s { {4 7 Mb21c.b21s.0 Mb21.b21s.1} }
+route b23s { {5 4 Mb23.b23s.0 Mb23c.b23s.2 Mb23c.b23s.4} }
+route ytc { {5 1 Mb16.ytc.0 Mb15.ytc.0} }
+route ync { {5 8 Mb7.ync.0 Mb6.ync.0} }
+route ypc { {10 6 Mb10.ypc.0 Mb9.ypc.0} }
+route vbf {
+    {riser -27.0} {5 1 Mb21c.vbf.0}
+    {11 1 M5a_10r.g.1 M5a_10r.g.8 M6a_10l.g.1 M6a_10l.g.8 M5a_11r.gl.1 M5a_11r.gl.8 M6a_11l.gl.1 M6a_11l.gl.8 Mb22.vbf.*}
+}
+
+# first common-mode loop
+route nr { {4 5 M19.nr.0 M17.nr.0} }
+route d17 { {4 7 M17.d17.0 M21.d17.0} }
+route vb1 { {4 6 M17.gl.0 M17.gl.7 M18.vb1.0 M18.vb1.4 M22.vb1.0} }
+route vx { {riser 24.8} {5 2 M22.vx.0 M21.g.0} {13 1 Mb13_12r.vx.* Mb13_12l.vx.*} }
+route vbr { {riser 30.5} {5 0 Mb19c.vbr.0} {12 1 Mb13_12r.gl.0 Mb13_12l.gl.0} {13 2 Mb20.vbr.*} }
+route cmfb1_out { {riser -24.8} {5 0 M21.cmfb1_out.2} {10 2 M20c.cmfb1_out.2 M20.g.1} }
+route c20 { {9 5 M20c.c20.0 M20.c20.0} }
+route cmfb1_in { {9 7 M5.gl.3 M5.gl.10 M6.gl.3 M6.gl.10} }
+
+# second common-mode loop and its integrator
+route na { {riser 33.0} {6 0 M25.na.1 M27.gl.0} {9 9 M23_M24.na.*} }
+route nb { {riser -33.0} {6 0 M26.nb.1} {9 4 M23_M24.nb.*} }
+route cmfb2_out { {riser 42.0} {6 3 M27.cmfb2_out.0 Mt27.cmfb2_out.0} {10 1 M28.cmfb2_out.0} }
+route ctail { {9 8 Mc0.ctail.0 M23_M24.ctail.2} }
+route ti { {riser 11.2} {top C6} {7 0 Mt25_Mt26b.ti.0 Mt25_Mt26a.ti.0@23.4 Mt27.g.0 Mt27.g.2} {9 0 Mt23_Mt24.ti.*} }
+route tb { {riser -6.0} {7 1 Mt25_Mt26b.tb.0 Mt25_Mt26a.tb.0@-23.4} {8 0 Mt23_Mt24.tb.*} }
+route ttail { {riser 2.0} {8 2 Mt23_Mt24.ttail.1 Mt23_Mt24.ttail.2 Mt23_Mt24.ttail.3} {11 0 Mt0.ttail.0} }
+route cmsen {
+    {riser 4.0} {9 2 Mt23_Mt24.cmsen.*} {10 1 M23_M24.cmsen.*}
+    {14 1 Rr.h.0 Rl.h.0 Rc.h.11 -27.5 27.5} {plate 27.5 14 1} {plate -27.5 14 1}
+}
+route cmref { {riser -4.0} {9 3 Mt23_Mt24.cmref.*} {10 0 M23_M24.cmref.*} {14 0 Rc.h.3} }
+route cmfb2_in { {13 0 M13_12r.g.2 M13_12r.g.20 M14_12l.g.2 M14_12l.g.20 M13_13r.gl.2 M13_13r.gl.20 M14_13l.gl.2 M14_13l.gl.20} }
+
+# supplies away from the rings: the capacitor C6, the gate of Ms1, the divider's foot and the source of Ms1
+route vss { {0 0 M0a.vss.5 0.0} {plate 0.0 0 0} }
+route vss { {riser -8.0} {8 1 Mt25_Mt26a.vss.0@-1.0} {12 0 Ms1.g.0} {14 3 Rc.h.7} }
+route vdd { {11 0 Ms1.vdd.0 Mb10.vdd.2} }
 
 # contacts last, so that no later metal paint splits them
 foreach item $vias {
@@ -941,21 +759,16 @@ foreach item $vias {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# ports on their risers, or on their trunk where the net stays in one row
-foreach net $ports {
-    if {[dict exists $risers $net]} {
-        set x [lindex [dict get $risers $net] 0]
-        lassign [dict get $riser_span $net] y1 y2
-        set y [expr {($y1 + $y2) / 2}]
-        set layer metal5
-    } else {
-        set r [lindex [dict get $net_rows $net] 0]
-        lassign [dict get $trunks($r) $net] y x1 x2
-        set x [expr {$x1 + 0.3}]
-        set layer metal4
-    }
-    box values [um [expr {$x - 0.1}]] [um [expr {$y - 0.1}]] [um [expr {$x + 0.1}]] [um [expr {$y + 0.1}]]
-    label $net FreeSans 0 0 0 0 c $layer
+# ports on a trunk of each signal net, the supplies on their spines
+foreach net {inp inn outp outn vcmo ibias p1rb fold_p fold_n cmfb1_out cmfb1_in cmfb2_out cmfb2_in} {
+    lassign [lindex [dict get $trunks $net] 0] y x1 x2
+    box values [um [expr {$x1 + 0.05}]] [um [expr {$y - 0.1}]] [um [expr {$x1 + 0.25}]] [um [expr {$y + 0.1}]]
+    label $net FreeSans 0 0 0 0 c metal4
+    port make
+}
+foreach net {vss vdd} y [list $row_y(0) $row_y($first_pmos)] {
+    box values [um [expr {$spine - 0.4}]] [um $y] [um [expr {$spine + 0.4}]] [um [expr {$y + 0.4}]]
+    label $net FreeSans 0 0 0 0 c metal1
     port make
 }
 
