@@ -15,7 +15,7 @@ set devices {
     Ms1   0.15 10   1  vtc       vss       vdd    vdd
     Mb15  3    0.5  1  vtc       vtc       ytc    vss
     Mb16  30   1    6  ytc       ibias     vss    vss
-    Mb17  17.5 1    5  vrep      vbp       vdd    vdd
+    Mb17  20   1    4  vrep      vbp       vdd    vdd
     Mb18  5    1    1  vrep      vrep      vss    vss
     Mb19c 20   0.5  4  vbr       vtc       b19s   vss
     Mb19  20   1    4  b19s      ibias     vss    vss
@@ -61,8 +61,8 @@ set devices {
     M20   24   1    4  c20       cmfb1_out vdd    vdd
     M11   40   1    8  outp      o1p       vss    vss
     M12   40   1    8  outn      o1n       vss    vss
-    M13   360  0.5  72 outp      cmfb2_in  vdd    vdd
-    M14   360  0.5  72 outn      cmfb2_in  vdd    vdd
+    M13   400  0.5  80 outp      cmfb2_in  vdd    vdd
+    M14   400  0.5  80 outn      cmfb2_in  vdd    vdd
     Mc0   10   1    2  ctail     vbp       vdd    vdd
     M23   20   0.5  4  na        cmsen     ctail  vdd
     M24   20   0.5  4  nb        cmref     ctail  vdd
@@ -71,10 +71,10 @@ set devices {
     M27   6    1    3  cmfb2_out na        vss    vss
     M28   25   0.5  5  cmfb2_out cmfb2_out vdd    vdd
     Mt0   0.5  4    1  ttail     vbp       vdd    vdd
-    Mt23  32   4    4  ti        cmsen     ttail  vdd
-    Mt24  32   4    4  tb        cmref     ttail  vdd
-    Mt25  3    24   1  tb        tb        vss    vss
-    Mt26  3    24   1  ti        tb        vss    vss
+    Mt23  16   2    2  ti        cmsen     ttail  vdd
+    Mt24  16   2    2  tb        cmref     ttail  vdd
+    Mt25  2    16   1  tb        tb        vss    vss
+    Mt26  2    16   1  ti        tb        vss    vss
     Mt27  10   2    5  cmfb2_out ti        vss    vss
 }
 
@@ -96,12 +96,12 @@ set rows {
     {pmos {pair M23_M24 M23 M24 AABBBBAA} {M28 M20c} {M20 Mc0} | {M5 M6} {Mb2 Mb5} {Mb14 Mb24}}
     {pmos {single Mb22 Mb22 2} {Mb17 Mb10} {Mb9 Mri1} | {M5a:11 M6a:11}}
     {pmos {} {Mt0 Ms1} | {M5a:11 M6a:11}}
-    {pmos {} {Mb13:4 Mb13:4} | {M13:36 M14:36}}
-    {pmos {single Mb20 Mb20 4} | {M13:36 M14:36}}
+    {pmos {} {Mb13:4 Mb13:4} | {M13:40 M14:40}}
+    {pmos {single Mb20 Mb20 4} | {M13:40 M14:40}}
 }
 
 # metal4 tracks in the channel below each row, and above the last
-set channel_tracks {1 3 3 5 8 10 4 2 3 8 10 4 2 3 4}
+set channel_tracks {1 3 3 5 8 10 4 3 3 10 8 5 2 3 4}
 
 # space between rings, around the rmid well, and between nmos and pmos rows; the inner edge of the
 # differential devices' column (um)
@@ -161,7 +161,7 @@ proc instance {name type wf l stripes gates ringnet straps} {
     set shared [expr {[llength [lsort -unique $gates]] == 1}]
     set ::inst($name) [dict create type $type wf $wf l $l nf $nf stripes $stripes gates $gates shared $shared \
         xs $xs ringnet $ringnet ring 1 straps $straps hx [expr {$nf * $p / 2 + 0.66}] hy [expr {$wf / 2 + 0.74}] \
-        gy [expr {$wf / 2 + 0.22}] flip 0]
+        gy [expr {$wf / 2 + 0.22}] flip 0 tie 1]
     if {$wf < 0.3} {
         # too narrow for a via on its contacts: pads hang below, and the well is the row's
         dict set ::inst($name) ring 0
@@ -220,8 +220,11 @@ proc pair {name a b fingers {parts 1}} {
         set dummies [list 0 [expr {[llength $gates] - 1}]]
     }
     set straps [expr {$da eq $db ? [list $da $sa] : [list $da $sa $db]}]
-    instance $name [type_of $a] [expr {double($wa) / $count / $parts}] $l $stripes $gates $ba $straps
+    set wf [expr {double($wa) / $count / $parts}]
+    instance $name [type_of $a] $wf $l $stripes $gates $ba $straps
     dict set ::inst($name) dummies $dummies
+    # too narrow for three straps: each net has a single strip, and the source is routed to a ring
+    if {$wf < 1.4} { dict set ::inst($name) tie 0 }
     return $name
 }
 
@@ -314,6 +317,7 @@ proc straps {name} {
     set nets [dict get $::inst($name) straps]
     set q [snap [expr {max([dict get $::inst($name) wf] / 4, [llength $nets] > 2 ? 0.5 : 0.0)}]]
     set heights [dict get [dict create 1 {0.0} 2 [list $q -$q] 3 [list $q 0.0 -$q]] [llength $nets]]
+    if {![dict get $::inst($name) tie]} { set heights [lrepeat [llength $nets] 0.0] }
     set list {}
     foreach net $nets y $heights { lappend list $net $y }
     return $list
@@ -396,7 +400,7 @@ foreach name [array names inst] {
             set y [expr {$cy - 0.65}]
             foreach x $xs { rect metal1 [expr {$x - 0.13}] [expr {$cy - 0.02}] [expr {$x + 0.13}] [expr {$y - 0.15}] }
         }
-        if {$net eq $ringnet && $ring} {
+        if {$net eq $ringnet && $ring && $tie} {
             set xs [concat [expr {$cx - $hx + 0.15}] $xs [expr {$cx + $hx - 0.15}]]
             foreach x [list [lindex $xs 0] [lindex $xs end]] {
                 rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
@@ -409,7 +413,7 @@ foreach name [array names inst] {
 
         # a diode: the top gate contact down to its strap beside the first of its strips
         if {$shared && [lindex $gates 0] eq $net} {
-            if {$dy <= 0} { error "$name: a diode's drain must be the top strap" }
+            if {$dy < 0} { error "$name: a diode's drain must not be below the middle" }
             set i [lindex $is 0]
             set x [finger_x $name [expr {$i < $nf ? $i : $i - 1}]]
             via via1 $x [expr {$cy + $gy}]
@@ -692,7 +696,7 @@ route ibias {
 }
 route vbs {
     {riser -14.0} {1 0 M9_0r.g.3 M9_0r.g.10 M9_1r.gl.3 M9_1r.gl.10 M10_0l.g.3 M10_0l.g.10 M10_1l.gl.3 M10_1l.gl.10}
-    {5 5 Mb23.g.0 Mb23c.vbs.0} {9 5 Mb24.vbs.0}
+    {5 5 Mb23.g.0 Mb23c.vbs.0} {9 4 Mb24.vbs.0}
 }
 route vbcn {
     {riser 15.4} {2 0 M7.gl.5 M7.gl.15 M7.gl.25 M7.gl.35 M8.gl.5 M8.gl.15 M8.gl.25 M8.gl.35}
@@ -706,7 +710,7 @@ route vcmo { {riser 9.0} {4 2 Md1.g.0 Md2.g.0} {14 2 Rc.h.0} }
 route vbcp { {riser 56.3} {4 0 Mb8.vbcp.0 Mb8.vbcp.2} {9 1 M3.g.10 M3.g.25 M4.g.10 M4.g.25 M20c.gl.3} {10 5 Mb9.vbcp.0} }
 route vbp {
     {riser -56.3} {4 0 Mb1c.vbp.0}
-    {10 3 Mb2.vbp.0 Mb14.g.0 Mb5.g.0 Mb24.g.0 Mc0.g.0 Mb10.gl.0 Mb17.gl.4} {11 2 Mt0.gl.0}
+    {10 3 Mb2.vbp.0 Mb14.g.0 Mb5.g.0 Mb24.g.0 Mc0.g.0 Mb10.gl.0 Mb17.gl.3} {11 2 Mt0.gl.0}
 }
 route vrep { {riser -30.5} {4 1 M19.g.1} {5 7 Mb18.vrep.0 Mb7.gl.0} {10 5 Mb17.vrep.0} }
 route b0s { {3 4 Mb0c.b0s.0 Mb0.b0s.0} }
@@ -729,16 +733,17 @@ route vb1 { {4 6 M17.gl.0 M17.gl.7 M18.vb1.0 M18.vb1.4 M22.vb1.0} }
 route vx { {riser 24.8} {5 2 M22.vx.0 M21.g.0} {13 1 Mb13_12r.vx.* Mb13_12l.vx.*} }
 route vbr { {riser 30.5} {5 0 Mb19c.vbr.0} {12 1 Mb13_12r.gl.0 Mb13_12l.gl.0} {13 2 Mb20.vbr.*} }
 route cmfb1_out { {riser -24.8} {5 0 M21.cmfb1_out.2} {10 2 M20c.cmfb1_out.2 M20.g.1} }
-route c20 { {9 5 M20c.c20.0 M20.c20.0} }
+route c20 { {9 4 M20c.c20.0 M20.c20.0} }
 route cmfb1_in { {9 7 M5.gl.3 M5.gl.10 M6.gl.3 M6.gl.10} }
 
 # second common-mode loop and its integrator
 route na { {riser 33.0} {6 0 M25.na.1 M27.gl.0} {9 9 M23_M24.na.*} }
-route nb { {riser -33.0} {6 0 M26.nb.1} {9 4 M23_M24.nb.*} }
+route nb { {riser -33.0} {6 0 M26.nb.1} {9 5 M23_M24.nb.*} }
 route cmfb2_out { {riser 42.0} {6 3 M27.cmfb2_out.0 Mt27.cmfb2_out.0} {10 1 M28.cmfb2_out.0} }
 route ctail { {9 8 Mc0.ctail.0 M23_M24.ctail.2} }
-route ti { {riser 11.2} {top C6} {7 0 Mt25_Mt26b.ti.0 Mt25_Mt26a.ti.0@23.4 Mt27.g.0 Mt27.g.2} {9 0 Mt23_Mt24.ti.*} }
-route tb { {riser -6.0} {7 1 Mt25_Mt26b.tb.0 Mt25_Mt26a.tb.0@-23.4} {8 0 Mt23_Mt24.tb.*} }
+route ti { {riser 11.2} {top C6} {7 0 Mt25_Mt26b.ti.0 Mt25_Mt26a.ti.0@15.4 Mt27.g.0 Mt27.g.2} {9 0 Mt23_Mt24.ti.*} }
+route tb { {riser -6.0} {7 1 Mt25_Mt26b.tb.0 Mt25_Mt26a.tb.0@-15.4} {8 0 Mt23_Mt24.tb.*} }
+route vss { {7 2 Mt25_Mt26b.vss.0 Mt25_Mt26a.vss.0 M25.vss.0} }
 route ttail { {riser 2.0} {8 2 Mt23_Mt24.ttail.1 Mt23_Mt24.ttail.2 Mt23_Mt24.ttail.3} {11 0 Mt0.ttail.0} }
 route cmsen {
     {riser 4.0} {9 2 Mt23_Mt24.cmsen.*} {10 1 M23_M24.cmsen.*}
