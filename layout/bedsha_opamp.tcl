@@ -384,7 +384,7 @@ foreach name [array names inst] {
         set outer [stripe_x $name [expr {$f == 0 ? 0 : $nf}]]
         set x [finger_x $name $f]
         set inward [expr {$x > $outer ? 1 : -1}]
-        rect metal1 [expr {$outer - $inward * 0.13}] [expr {$cy + $wf / 2 - 0.5}] [expr {$x + $inward * 0.22}] [expr {$cy + $gy + 0.105}]
+        rect metal1 [expr {$outer - $inward * 0.13}] [expr {$cy + $wf / 2 - 0.5}] [expr {$x + $inward * 0.31}] [expr {$cy + $gy + 0.105}]
     }
 
     if {$ring && $ringnet ni $straps && [lindex $stripes end] eq $ringnet} {
@@ -402,8 +402,9 @@ foreach name [array names inst] {
         }
         if {$net eq $ringnet && $ring && $tie} {
             set xs [concat [expr {$cx - $hx + 0.15}] $xs [expr {$cx + $hx - 0.15}]]
+            # the ring contacts reach the row's centre, where the bridges to the neighbours run
             foreach x [list [lindex $xs 0] [lindex $xs end]] {
-                rect metal1 [expr {$x - 0.105}] [expr {$y - 0.2}] [expr {$x + 0.105}] [expr {$y + 0.2}]
+                rect metal1 [expr {$x - 0.105}] [expr {min($y - 0.2, $cy)}] [expr {$x + 0.105}] [expr {max($y + 0.2, $cy)}]
             }
         }
         foreach x $xs { via via1 $x $y }
@@ -755,7 +756,7 @@ route cmfb2_in { {13 0 M13_12r.g.2 M13_12r.g.20 M14_12l.g.2 M14_12l.g.20 M13_13r
 # supplies away from the rings: the capacitor C6, the gate of Ms1, the divider's foot and the source of Ms1
 route vss { {0 0 M0a.vss.5 0.0} {plate 0.0 0 0} }
 route vss { {riser -8.0} {8 1 Mt25_Mt26a.vss.0@-1.0} {12 0 Ms1.g.0} {14 3 Rc.h.7} }
-route vdd { {11 0 Ms1.vdd.0 Mb10.vdd.2} }
+route vdd { {11 0 Ms1.vdd.0 Mb10.vdd.1} }
 
 # contacts last, so that no later metal paint splits them
 foreach item $vias {
