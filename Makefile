@@ -23,7 +23,9 @@ leaves: $(LEAVES)
 
 layout: $(LAYOUTS)
 
+# the op-amp's differential nets must carry equal extracted capacitance on both halves
 merged: $(MERGED)
+	python3 -m bedsha.pair_caps build/merged/bedsha_opamp.spice
 
 # xschem can exit 0 without writing a netlist where HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch

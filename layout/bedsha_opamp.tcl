@@ -89,7 +89,7 @@ set rows {
     {nmos {single M0c M0c 40} | {M7 M8}}
     {nmos {pair M1_M2 M1 M2 DAABBBBAABBAAAABBD} {Md1 Md2} {Mc1 Mc2} | {M11 M12} {Mb0c Mb1c} {Mb0 Mb1} {Mb8 M19}}
     {nmos {pair M15_M16 M15 M16 ABBABAAB} {M18 M17} | {M22 M21} {Mb19c Mb21c} {Mb19 Mb21} {Mb16 Mb23}}
-    {nmos {pair Mr1_Mr2 Mr1 Mr2 BBAA} {Mr3:2 Mr3:2} {Mb23c {}} | {Mb18 Mb7} {Mb15 Mb6} {Mri2 {}}}
+    {nmos {pair Mr1_Mr2 Mr1 Mr2 BBAA} {Mr3:2 Mr3:2} {Mb23c Mri2} | {Mb18 Mb7} {Mb15 Mb6}}
     {nmos {pair Mt25_Mt26b Mt25 Mt26 BA 2} {M25 M26} {M27 Mt27}}
     {nmos {pair Mt25_Mt26a Mt25 Mt26 AB 2}}
     {pmos {pair Mt23_Mt24 Mt23 Mt24 AABBBBAA} | {M3 M4}}
@@ -101,7 +101,7 @@ set rows {
 }
 
 # metal4 tracks in the channel below each row, and above the last
-set channel_tracks {1 3 3 5 8 10 4 3 3 10 8 5 2 3 4}
+set channel_tracks {1 3 3 5 8 10 4 4 3 10 9 5 1 3 4}
 
 # space between rings, around the rmid well, and between nmos and pmos rows; the inner edge of the
 # differential devices' column (um)
@@ -661,12 +661,12 @@ half {
     }
     route o1p {
         {riser 18.9} {3 0 M7.o1p.1 M7.o1p.6 M7.o1p.11 M7.o1p.16 M11.gl.2 M11.gl.5}
-        {5 0/1 M15_M16.o1p.*} {6 0/1 Mr1_Mr2.o1p.0 Mr3_5r.o1p.* Mr3_5l.o1p.0}
+        {5 1/2 M15_M16.o1p.*} {6 1/2 Mr1_Mr2.o1p.0 Mr3_5r.o1p.* Mr3_5l.o1p.0}
         {8 0 M3.o1p.1 M3.o1p.6 M3.o1p.11 M3.o1p.15}
     }
     route fold_p {
-        {riser 17.4} {3 1/2 M1_M2.fold_p.* Md1.fold_p.0 Mc1.fold_p.0}
-        {9 0 M3.fold_p.0 M3.fold_p.7 M3.fold_p.14 M5.fold_p.1 M5.fold_p.4 M5.fold_p.7}
+        {riser 17.4} {3 1/3 M1_M2.fold_p.* Md1.fold_p.0 Mc1.fold_p.0}
+        {9 0 M3.fold_p.0 M3.fold_p.7 M3.fold_p.13 M5.fold_p.1 M5.fold_p.4 M5.fold_p.7}
         {10 0 M5.fold_p.0 M5.fold_p.3 M5.fold_p.6 M5a_10r.fold_p.1 M5a_10r.fold_p.3 M5a_10r.fold_p.5}
         {11 0 M5a_10r.fold_p.0 M5a_10r.fold_p.2 M5a_10r.fold_p.4 M5a_11r.fold_p.1 M5a_11r.fold_p.3 M5a_11r.fold_p.5}
     }
@@ -679,41 +679,41 @@ half {
 }
 
 # the input pair, the common-mode sense pair and the reset switches, whose halves meet on the axis
-route inp { {4 0 M1_M2.inp.*} }
-route inn { {4 1 M1_M2.inn.*} }
-route tail { {3 3 M0c.tail.3 M0c.tail.8 M0c.tail.12 M0c.tail.17 M1_M2.tail.0 M1_M2.tail.5 M1_M2.tail.10 Md1.tail.0 Md2.tail.0} }
+route inp { {4 1 M1_M2.inp.*} }
+route inn { {4 2 M1_M2.inn.*} }
+route vcmo { {riser 9.0} {4 0 Md1.g.0 Md2.g.0} {14 2 Rc.h.0} }
+route tail { {3 2 M0c.tail.3 M0c.tail.8 M0c.tail.12 M0c.tail.17 M1_M2.tail.0 M1_M2.tail.5 M1_M2.tail.10 Md1.tail.0 Md2.tail.0} }
 route tailc {
     {1 2 M0a.tailc.1 M0a.tailc.5 M0a.tailc.9 M0b.tailc.1 M0b.tailc.5 M0b.tailc.9}
     {2 1 M0b.tailc.1 M0b.tailc.5 M0b.tailc.9 M0c.tailc.2 M0c.tailc.7 M0c.tailc.12 M0c.tailc.17}
 }
 route ns { {4 7 M15_M16.ns.* M18.ns.0 M18.ns.3} }
-route p1r { {riser 10.0} {5 8 Mr3_5r.gl.* Mr3_5l.gl.*} {6 1 Mri2.p1r.0} {10 7 Mri1.p1r.0} }
-route p1rb { {riser -10.0} {5 9 Mr1_Mr2.gl.0 Mr1_Mr2.gl.3 Mri2.gl.0} {11 4 Mri1.g.0} }
+route p1r { {riser 10.0} {5 8 Mr3_5r.gl.* Mr3_5l.gl.* Mri2.p1r.0@-10.2} {10 4 Mri1.p1r.0} }
+route p1rb { {riser -10.0} {5 9 Mr1_Mr2.gl.0 Mr1_Mr2.gl.3} {6 3 Mri2.g.0} {11 4 Mri1.g.0} }
 
 # bias
 route ibias {
-    {riser 14.0} {1 1 M0a.g.4 M0a.g.15 M0b.gl.4 M0b.gl.15}
+    {riser 13.0} {1 1 M0a.g.4 M0a.g.15 M0b.gl.4 M0b.gl.15}
     {4 4 Mb0c.ibias.0 Mb0.g.1 Mb8.g.1 Mb1.g.1 Mb19.gl.1 Mb16.gl.2 Mb21.gl.1}
 }
 route vbs {
-    {riser -14.0} {1 0 M9_0r.g.3 M9_0r.g.10 M9_1r.gl.3 M9_1r.gl.10 M10_0l.g.3 M10_0l.g.10 M10_1l.gl.3 M10_1l.gl.10}
+    {riser -15.4} {1 0 M9_0r.g.3 M9_0r.g.10 M9_1r.gl.3 M9_1r.gl.10 M10_0l.g.3 M10_0l.g.10 M10_1l.gl.3 M10_1l.gl.10}
     {5 5 Mb23.g.0 Mb23c.vbs.0} {9 4 Mb24.vbs.0}
 }
 route vbcn {
     {riser 15.4} {2 0 M7.gl.5 M7.gl.15 M7.gl.25 M7.gl.35 M8.gl.5 M8.gl.15 M8.gl.25 M8.gl.35}
-    {5 6 Mb6.vbcn.0} {6 2 Mb23c.g.4} {9 6 Mb5.vbcn.0}
+    {5 6 Mb6.vbcn.0 Mb23c.gl.3} {9 6 Mb5.vbcn.0}
 }
 route vtc {
-    {riser -15.4} {2 2 M0c.gl.9 M0c.gl.30} {4 3 Mb0c.g.3 Mb1c.g.3} {5 3 Mb19c.g.3 Mb21c.g.3 Mb15.vtc.0}
-    {10 4 Mb14.vtc.0} {11 3 Ms1.vtc.0}
+    {riser -13.0} {2 2 M0c.gl.9 M0c.gl.30} {4 3 Mb0c.g.3 Mb1c.g.3} {5 3 Mb19c.g.0 Mb21c.g.0 Mb15.vtc.0}
+    {10 8 Mb14.vtc.0} {11 3 Ms1.vtc.0}
 }
-route vcmo { {riser 9.0} {4 2 Md1.g.0 Md2.g.0} {14 2 Rc.h.0} }
-route vbcp { {riser 56.3} {4 0 Mb8.vbcp.0 Mb8.vbcp.2} {9 1 M3.g.10 M3.g.25 M4.g.10 M4.g.25 M20c.gl.3} {10 5 Mb9.vbcp.0} }
+route vbcp { {riser 48.0} {4 0 Mb8.vbcp.0 Mb8.vbcp.2} {9 1 M3.g.10 M3.g.29 M4.g.10 M4.g.29 M20c.gl.3} {10 6 Mb9.vbcp.0} }
 route vbp {
-    {riser -56.3} {4 0 Mb1c.vbp.0}
-    {10 3 Mb2.vbp.0 Mb14.g.0 Mb5.g.0 Mb24.g.0 Mc0.g.0 Mb10.gl.0 Mb17.gl.3} {11 2 Mt0.gl.0}
+    {riser -48.0} {4 0 Mb1c.vbp.0}
+    {10 2 Mb2.vbp.0 Mb14.g.0 Mb5.g.0 Mb24.g.0 Mc0.g.0 Mb10.gl.0 Mb17.gl.3 Mt0.gl.0}
 }
-route vrep { {riser -30.5} {4 1 M19.g.1} {5 7 Mb18.vrep.0 Mb7.gl.0} {10 5 Mb17.vrep.0} }
+route vrep { {riser -35.5} {4 1 M19.g.1} {5 7 Mb18.vrep.0 Mb7.gl.0} {10 6 Mb17.vrep.2} }
 route b0s { {3 4 Mb0c.b0s.0 Mb0.b0s.0} }
 route b1s { {3 4 Mb1c.b1s.0 Mb1.b1s.0} }
 route b19s { {4 5 Mb19c.b19s.0 Mb19.b19s.1} }
@@ -721,9 +721,9 @@ route b21s { {4 7 Mb21c.b21s.0 Mb21.b21s.1} }
 route b23s { {5 4 Mb23.b23s.0 Mb23c.b23s.2 Mb23c.b23s.4} }
 route ytc { {5 1 Mb16.ytc.0 Mb15.ytc.0} }
 route ync { {5 8 Mb7.ync.0 Mb6.ync.0} }
-route ypc { {10 6 Mb10.ypc.0 Mb9.ypc.0} }
+route ypc { {10 3 Mb10.ypc.0 Mb9.ypc.0} }
 route vbf {
-    {riser -27.0} {5 1 Mb21c.vbf.0}
+    {riser -30.0} {5 1 Mb21c.vbf.2}
     {11 1 M5a_10r.g.1 M5a_10r.g.8 M6a_10l.g.1 M6a_10l.g.8 M5a_11r.gl.1 M5a_11r.gl.8 M6a_11l.gl.1 M6a_11l.gl.8 Mb22.vbf.*}
 }
 
@@ -731,20 +731,19 @@ route vbf {
 route nr { {4 5 M19.nr.0 M17.nr.0} }
 route d17 { {4 7 M17.d17.0 M21.d17.0} }
 route vb1 { {4 6 M17.gl.0 M17.gl.7 M18.vb1.0 M18.vb1.4 M22.vb1.0} }
-route vx { {riser 24.8} {5 2 M22.vx.0 M21.g.0} {13 1 Mb13_12r.vx.* Mb13_12l.vx.*} }
-route vbr { {riser 30.5} {5 0 Mb19c.vbr.0} {12 1 Mb13_12r.gl.0 Mb13_12l.gl.0} {13 2 Mb20.vbr.*} }
-route cmfb1_out { {riser -24.8} {5 0 M21.cmfb1_out.2} {10 2 M20c.cmfb1_out.2 M20.g.1} }
+route vx { {riser 28.0} {5 0 M22.vx.0 M21.g.0} {13 1 Mb13_12r.vx.* Mb13_12l.vx.*} }
+route vbr { {riser 30.0} {5 0 Mb19c.vbr.2} {13 2 Mb13_12r.g.0 Mb13_12l.g.0 Mb20.vbr.*} }
+route cmfb1_out { {riser -28.0} {5 0 M21.cmfb1_out.2} {10 7 M20c.cmfb1_out.2 M20.g.0} }
 route c20 { {9 4 M20c.c20.0 M20.c20.0} }
 route cmfb1_in { {9 7 M5.gl.3 M5.gl.10 M6.gl.3 M6.gl.10} }
 
 # second common-mode loop and its integrator
 route na { {riser 33.0} {6 0 M25.na.1 M27.gl.0} {9 9 M23_M24.na.*} }
 route nb { {riser -33.0} {6 0 M26.nb.1} {9 5 M23_M24.nb.*} }
-route cmfb2_out { {riser 42.0} {6 3 M27.cmfb2_out.0 Mt27.cmfb2_out.0} {10 1 M28.cmfb2_out.0} }
+route cmfb2_out { {riser -1.0} {7 3 M27.cmfb2_out.0 Mt27.cmfb2_out.0} {10 5 M28.cmfb2_out.2} }
 route ctail { {9 8 Mc0.ctail.0 M23_M24.ctail.2} }
 route ti { {riser 11.2} {top C6} {7 0 Mt25_Mt26b.ti.0 Mt25_Mt26a.ti.0@15.4 Mt27.g.0 Mt27.g.2} {9 0 Mt23_Mt24.ti.*} }
 route tb { {riser -6.0} {7 1 Mt25_Mt26b.tb.0 Mt25_Mt26a.tb.0@-15.4} {8 0 Mt23_Mt24.tb.*} }
-route vss { {7 2 Mt25_Mt26b.vss.0 Mt25_Mt26a.vss.0 M25.vss.0} }
 route ttail { {riser 2.0} {8 2 Mt23_Mt24.ttail.1 Mt23_Mt24.ttail.2 Mt23_Mt24.ttail.3} {11 0 Mt0.ttail.0} }
 route cmsen {
     {riser 4.0} {9 2 Mt23_Mt24.cmsen.*} {10 1 M23_M24.cmsen.*}
@@ -753,8 +752,10 @@ route cmsen {
 route cmref { {riser -4.0} {9 3 Mt23_Mt24.cmref.*} {10 0 M23_M24.cmref.*} {14 0 Rc.h.3} }
 route cmfb2_in { {13 0 M13_12r.g.2 M13_12r.g.20 M14_12l.g.2 M14_12l.g.20 M13_13r.gl.2 M13_13r.gl.20 M14_13l.gl.2 M14_13l.gl.20} }
 
-# supplies away from the rings: the capacitor C6, the gate of Ms1, the divider's foot and the source of Ms1
+# supplies away from the rings: the capacitor C6, the integrator mirror's source, the gate of Ms1, the
+# divider's foot and the source of Ms1
 route vss { {0 0 M0a.vss.5 0.0} {plate 0.0 0 0} }
+route vss { {7 2 Mt25_Mt26b.vss.0 Mt25_Mt26a.vss.0 M25.vss.0} }
 route vss { {riser -8.0} {8 1 Mt25_Mt26a.vss.0@-1.0} {12 0 Ms1.g.0} {14 3 Rc.h.7} }
 route vdd { {11 0 Ms1.vdd.0 Mb10.vdd.1} }
 
