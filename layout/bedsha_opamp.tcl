@@ -81,7 +81,8 @@ set devices {
 # rows from the bottom up: the ring type, the instance on the axis, then slots outward from it, each the
 # right-hand device and its left-hand mirror image; DEV:N is a part of N fingers of DEV, and | moves the
 # next slot out to the column of the differential devices
-#   pair NAME A B FINGERS: A and B on one diffusion, the fingers from left to right, D a dummy
+#   pair NAME A B FINGERS ?PARTS?: A and B on one diffusion, the fingers from left to right, D a dummy;
+#     PARTS instances share the devices' width (Mt25_Mt26a and b form a common-centroid quad)
 #   single NAME DEV N: N fingers of DEV centred on the axis
 set rows {
     {nmos {single M0a M0 20} | {M9:14 M10:14}}
