@@ -388,6 +388,7 @@ foreach name [array names inst] {
         rect metal1 [expr {$outer - $inward * 0.13}] [expr {$cy + $wf / 2 - 0.5}] [expr {$x + $inward * 0.31}] [expr {$cy + $gy + 0.105}]
     }
 
+    # a narrow device's source joined to its ring at the end
     if {$ring && $ringnet ni $straps && [lindex $stripes end] eq $ringnet} {
         set x [stripe_x $name $nf]
         rect metal1 $x [expr {$cy - 0.1}] [expr {$cx + ($flip ? -1 : 1) * ($hx - 0.15)}] [expr {$cy + 0.1}]
