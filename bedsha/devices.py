@@ -128,7 +128,7 @@ def schematic_names(extracted, schematic):
     A capacitor is found by its nets, length and width. A MOS is found by model, gate, bulk, source and drain nets (either way round), length and width, since the
     layout may draw another finger count. A
     resistor piece is named after the schematic resistors of the series run between the same two nets, joined
-    by '/'. A shorted dummy (every terminal on one net) and a plain resistor that ties an otherwise unconnected
+    by '/'. A dummy with drain, gate and source on one net (its bulk anywhere) and a plain resistor that ties an otherwise unconnected
     net are named dummy. Anything else fails.
     """
     wanted = {}
@@ -148,7 +148,7 @@ def schematic_names(extracted, schematic):
     named = {}
     for name, nets, model, parameters in extracted:
         if model in MOS_MODELS:
-            if len(set(nets)) == 1:
+            if len(set(nets[:3])) == 1:
                 named[name] = "dummy"
                 continue
             match = wanted.get(_mos_key(nets, model, parameters), [])

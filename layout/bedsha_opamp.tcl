@@ -511,7 +511,7 @@ dict set mirror Rl Rr
 # the sinks and cascodes that its bottom plate serves, C3 over the tracks beside the divider, C6 below the
 # lowest row; each bottom plate covers a track of its net.
 set capacitors [list \
-    C1 30  32  [dict get $inst(M7) cx] $row_y(1) \
+    C1 30  32.3 [dict get $inst(M7) cx] $row_y(1) \
     C3 5.8 5.8 27.5 [expr {$channel_lo($top_channel) + 3.7}] \
     C6 18  18  0.0 [expr {[track 0 0] - 8.6}]]
 foreach {name w l x y} $capacitors {

@@ -40,6 +40,7 @@ X3 sp vbcn o1p vss sg13_lv_nmos w=0.0002 l=0.5u ng=40 ad=1 as=1 pd=1 ps=1
 X0 vss ibias sp vss sg13_lv_nmos w=0.00012 l=1u ng=24 ad=1 as=1 pd=1 ps=1
 X307 ns o1p vss vss sg13_lv_nmos w=8e-06 l=1u ng=2 ad=1 as=1 pd=1 ps=1
 X501 vss vss vss vss sg13_lv_nmos w=1e-05 l=0.5u ng=2 ad=1 as=1 pd=1 ps=1
+X696 tail tail tail vss sg13_lv_nmos w=5e-06 l=0.5u ng=1 ad=1 as=1 pd=1 ps=1
 .ends bedsha_opamp
 """
 
@@ -58,8 +59,14 @@ def schematic_cells(folder):
 def test_extracted_devices_take_their_schematic_names(tmp_path):
     opamp = devices.Opamp(*cells_file(tmp_path))
     assert opamp.names == {"x7": "m1", "x53": "m2", "x41": "m5", "x3": "m7", "x0": "m9", "x307": "m15",
-                           "x501": "dummy", "x44": "c1", "x604": "c3", "x320": "r1/r2", "x489": "r1/r2", "x201": "r1/r2",
+                           "x501": "dummy", "x696": "dummy", "x44": "c1", "x604": "c3", "x320": "r1/r2", "x489": "r1/r2", "x201": "r1/r2",
                            "x548": "r1/r2", "x169": "r5", "x638": "r5", "rfloat0": "dummy"}
+
+
+def test_a_device_with_two_terminals_apart_is_no_dummy(tmp_path):
+    text = EXTRACTED.replace("X696 tail tail tail vss", "X696 tail tail fold_p vss")
+    with pytest.raises(MeasurementError, match="x696"):
+        devices.Opamp(*cells_file(tmp_path, text))
 
 
 def test_schematic_devices_keep_their_names(tmp_path):

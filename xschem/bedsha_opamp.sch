@@ -398,8 +398,8 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 2790 490 0 0 {name=M11 l=1u w=40u ng=8 m=1 model=
 C {sg13g2_pr/sg13_lv_nmos.sym} 3190 490 0 0 {name=M12 l=1u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2790 70 0 0 {name=M13 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3190 70 0 0 {name=M14 l=0.5u w=400u ng=80 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3010 330 0 0 {name=C1 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 3410 330 0 0 {name=C2 model=cap_cmim w=30e-6 l=32e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3010 330 0 0 {name=C1 model=cap_cmim w=30e-6 l=32.3e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 3410 330 0 0 {name=C2 model=cap_cmim w=30e-6 l=32.3e-6 m=1 spiceprefix=X}
 C {sg13g2_pr/rppd.sym} 1920 1800 0 0 {name=R1 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1920 1900 0 0 {name=R2 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 1920 2120 2 1 {name=R3 w=0.5e-6 l=96e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
@@ -512,7 +512,7 @@ C {lab_pin.sym} 3410 280 0 1 {name=l68 lab=outn}
 C {lab_pin.sym} 3410 400 0 1 {name=l69 lab=sn}
 T {wide for 0.85 V at 1.08 V, 1.4x current for phase margin} 2820 108 0 0 0.15 0.15 {}
 T {l 1u, o1 near 0.45-0.5 V} 2820 528 0 0 0.15 0.15 {}
-T {1.44 pF cascode compensation} 3025 368 0 0 0.15 0.15 {}
+T {1.45 pF cascode compensation} 3025 368 0 0 0.15 0.15 {}
 P 4 5 2620 -60 3520 -60 3520 590 2620 590 2620 -60 {dash=5}
 T {second stage} 2630 -50 0 0 0.4 0.4 {}
 C {lab_pin.sym} 280 800 0 0 {name=l70 lab=vdd}
