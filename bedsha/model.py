@@ -11,6 +11,7 @@ import numpy as np
 
 COMMON_MODE = 0.6
 RATE = 20e6
+TAIL_TERMS = 6
 
 
 class ModelError(ValueError):
@@ -26,11 +27,11 @@ class Parameters:
     tau: float                   # linear settling time constant, s
     delay: float                 # hold edge to the start of slewing, s
     memory: float                # share of the previous held level left at the start of hold
-    tail: tuple                  # slow settling tail at the read time, cubic in settled level and step, V
+    tail: tuple                  # step's part of the slow settling at the read time, cubic in level and change, V
     ron: tuple                   # switch resistance against the side's level, polynomial, ohm
     Rs: float                    # source and far-plate resistance in series with the switch, ohm
     CH: float                    # hold capacitance, F
-    injection: tuple             # charge-injection residue against the input, polynomial, V
+    injection: tuple             # residue of the static transfer at the read time against the input, polynomial, V
     step: float                  # trim step at the output, V a code
     sampled_noise: float         # sampled noise, V rms
     hold_noise: float            # op-amp noise at the held output, V rms
@@ -58,7 +59,8 @@ def bootstrap_tracking(side, slope, ron, Rs, CH):
 
 
 def charge_injection(sampled, injection):
-    """Held charge, as a voltage on CH, with the residue left by the switches as they open."""
+    """Held charge, as a voltage on CH, with the residue left by the switches as they open. Fitted from reads with
+    the level held, it also carries what settling leaves at the read time in that state."""
     sampled = np.asarray(sampled, float)
     return sampled + np.polyval(injection, sampled)
 
@@ -87,18 +89,20 @@ def settling(final, start, SR, tau, delay, read):
     return np.sign(step) * left
 
 
-def tail_terms(final, step):
-    """Monomials of the settled level and the step up to the third degree, the columns of the tail's fit."""
-    final, step = np.broadcast_arrays(np.asarray(final, float), np.asarray(step, float))
-    return np.stack([final ** (degree - power) * step ** power
-                     for degree in range(4) for power in range(degree + 1)], axis=-1)
+def tail_terms(final, change):
+    """Monomials of the settled level and its change from the previous sample up to the third degree, each
+    holding the change, the columns of the tail's fit."""
+    final, change = np.broadcast_arrays(np.asarray(final, float), np.asarray(change, float))
+    return np.stack([final ** (degree - power) * change ** power
+                     for degree in range(1, 4) for power in range(1, degree + 1)], axis=-1)
 
 
-def settling_tail(final, step, tail):
-    """Slow part of settling still left at the read time, a cubic in the settled level and the step."""
-    if len(tail) != 10:
-        raise ModelError(f"the tail has {len(tail)} coefficients, not the 10 of a cubic in level and step")
-    return tail_terms(final, step) @ np.asarray(tail, float)
+def settling_tail(final, change, tail):
+    """Step's part of the slow settling left at the read time: a cubic in the settled level and its change from
+    the previous sample, zero when the level is held."""
+    if len(tail) != TAIL_TERMS:
+        raise ModelError(f"the tail has {len(tail)} coefficients, not the {TAIL_TERMS} of a cubic in level and change")
+    return tail_terms(final, change) @ np.asarray(tail, float)
 
 
 def noise(count, sampled_noise, hold_noise, rng):
@@ -139,7 +143,7 @@ def held_samples(parameters, cycles, count, amplitude=0.5, settle=4, rng=None, t
     if "settling" in keep:
         held -= settling(final, start, p.SR, p.tau, p.delay, p.read)
     if "tail" in keep:
-        held -= settling_tail(final, final - start, p.tail)
+        held -= settling_tail(final, np.diff(final, prepend=0.0), p.tail)
     if "noise" in keep:
         held += noise(len(held), p.sampled_noise, p.hold_noise, rng)
     return held[settle:]

@@ -2,7 +2,7 @@
 SFDR transient that the model is compared with.
 
 Run as a sign-off command bench: python3 -m bedsha.model_bench (reads SIGNOFF_HEADER, SIGNOFF_NETLIST and
-SIGNOFF_DIR).
+SIGNOFF_DIR). With --blocks it runs the gain, tracking and noise decks alone and checks the model's SNDR.
 """
 
 import argparse
@@ -13,6 +13,7 @@ import resource
 import subprocess
 import sys
 import time
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -41,6 +42,13 @@ STAIR_SHIFT = 13e-12
 STAIR_READS = (14e-9, 18e-9, 22e-9)
 STAIR_FINAL = (70e-9, 83e-9)
 STAIR_CHANGE = 50e-9
+STAIR_SETTLED = 50e-6
+
+# after the stretched periods, the same deck runs normal 20 MS/s periods with each level held for four of them;
+# the read 22 ns into the last hold is the static transfer in the state that a sine sees
+HELD_PERIODS = 4
+HELD_CHANGE = 48.5e-9
+HELD_SETTLED = 50e-6
 
 # hold configuration at DC, differential output levels and the codes around mid-range
 GAIN_LEVELS = (-0.5, -0.4, -0.3, -0.2, -0.1, 0.0, 0.1, 0.2, 0.3, 0.4, 0.5)
@@ -69,6 +77,8 @@ def de_bruijn(symbols):
 
 
 STAIR_LEVELS = (0.0, *de_bruijn(STAIR_SYMBOLS))
+HELD_LEVELS = tuple(sorted(set(STAIR_LEVELS)))
+HELD_START = len(STAIR_LEVELS) * STAIR_PERIOD
 
 
 def gain_runs():
@@ -89,9 +99,18 @@ DESIGN_BETA = 0.86
 
 SNDR_COUNT, SNDR_CYCLES = 4096, 449
 TERMS = ("tracking", "injection", "gain", "trim", "settling", "tail", "noise")
+
+# the block check runs the gain, tracking and noise decks alone; the staircase's terms are left out, and these
+# values only fill their places in the parameters
+BLOCK_TERMS = ("tracking", "gain", "trim", "noise")
+BLOCK_STEP = {"memory": 0.0, "SR": 1.0, "tau": 1.0, "delay": 0.0, "tail": (0.0,) * model.TAIL_TERMS, "injection": (0.0,)}
+LIMITS = Path("signoff/bedsha.limits.toml")
 GROUPS = {"static": ("injection", "gain", "trim"), "tracking": ("tracking",), "settling": ("settling", "tail")}
 SEED = 1
 FLOOR_MARGIN = 10.0
+# the spur search covers these harmonic orders, and the other bins give the transient's floor
+SPUR_ORDERS = range(2, 10)
+FLOOR_BINS_LEAST = 8
 
 WORKERS = 3
 
@@ -165,25 +184,44 @@ class Decks:
         return self._head(f"{title}, model bench at {amplitude:g} V a side") + body
 
     def staircase(self):
-        """Whole macro, one level a period with the hold stretched to 59 ns: settling and the static transfer."""
-        count = len(STAIR_LEVELS)
+        """Whole macro: one level a period with the hold stretched to 59 ns (the step's part), then each level held
+        for four normal periods (the static transfer)."""
         ramp = 0.1e-9
+        periods = [(index * STAIR_PERIOD, STAIR_PERIOD) for index in range(len(STAIR_LEVELS))]
+        periods += [(HELD_START + index * PERIOD, PERIOD) for index in range(len(HELD_LEVELS) * HELD_PERIODS)]
+        stop = periods[-1][0] + PERIOD
 
-        def source(sign):
-            points = [(0.0, STAIR_LEVELS[0])]
-            for index, level in enumerate(STAIR_LEVELS[1:]):
-                change = index * STAIR_PERIOD + STAIR_CHANGE
-                points += [(change, STAIR_LEVELS[index]), (change + ramp, level)]
-            return " ".join(f"{t * 1e9:.4g}n {0.6 + sign * level / 2:.6g}" for t, level in points)
+        # the edges of clocks.inc, each 0.1 ns long: phi1 falls at 23.95 ns into the period and rises at its end,
+        # phi2 rises at 24.95 ns and falls 1.05 ns before the end
+        high, low = "{vdd}", "0"
+        phi1, phi2 = [(0.0, high)], [(0.0, low)]
+        for begin, length in periods:
+            edge = begin + STAIR_SHIFT
+            phi1 += [(edge + 23.95e-9, high), (edge + 24.05e-9, low), (edge + length - 0.05e-9, low),
+                     (edge + length + 0.05e-9, high)]
+            phi2 += [(edge + 24.95e-9, low), (edge + 25.05e-9, high), (edge + length - 1.05e-9, high),
+                     (edge + length - 0.95e-9, low)]
 
-        high = STAIR_PERIOD - 26.1e-9
-        return self._head("bedsha model bench: level staircase with stretched holds") + f"""
+        changes = [(index * STAIR_PERIOD + STAIR_CHANGE, level) for index, level in enumerate(STAIR_LEVELS[1:])]
+        changes += [(HELD_START + (index * HELD_PERIODS - 1) * PERIOD + HELD_CHANGE, level)
+                    for index, level in enumerate(HELD_LEVELS)]
+        levels = [(0.0, STAIR_LEVELS[0])]
+        for change, level in changes:
+            levels += [(change, levels[-1][1]), (change + ramp, level)]
+        side = lambda sign: [(instant, f"{0.6 + sign * level / 2:.6g}") for instant, level in levels]
+
+        def pwl(points):
+            pairs = [f"{instant * 1e9:.6f}n {value}" for instant, value in points]
+            return "\n+ ".join(" ".join(pairs[k:k + 8]) for k in range(0, len(pairs), 8))
+
+        sources = "\n".join(f"{name} {node} 0 pwl({pwl(points)})" for name, node, points in
+                            [("vphi1", "phi1_ideal", phi1), ("vphi2", "phi2_ideal", phi2),
+                             ("vinp_source", "inp_ideal", side(1)), ("vinn_source", "inn_ideal", side(-1))])
+
+        return self._head("bedsha model bench: level staircase with stretched holds, then levels held") + f"""
 .param code=16
 {self._macro()}{self._inc('trim_code.inc')}
-vphi1 phi1_ideal 0 pulse({{vdd}} 0 {(23.95e-9 + STAIR_SHIFT) * 1e9:.6g}n 0.1n 0.1n {(STAIR_PERIOD - 24.1e-9) * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
-vphi2 phi2_ideal 0 pulse(0 {{vdd}} {(24.95e-9 + STAIR_SHIFT) * 1e9:.6g}n 0.1n 0.1n {high * 1e9:.4g}n {STAIR_PERIOD * 1e9:.4g}n)
-vinp_source inp_ideal 0 pwl({source(1)})
-vinn_source inn_ideal 0 pwl({source(-1)})
+{sources}
 rinp inp_ideal vinp 100
 rinn inn_ideal vinn 100
 
@@ -191,7 +229,7 @@ rinn inn_ideal vinn 100
 .option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=2000 itl6=2000
 .nodeset v(voutp)=0.6 v(voutn)=0.6 v(xdut.x)=0.8 v(xdut.y)=0.8 v(xdut.x40)=0.8 v(xdut.y40)=0.8
 .save v(voutp) v(voutn) v(xdut.p2)
-.tran 100p {count * STAIR_PERIOD * 1e9:.4g}n 0 100p
+.tran 100p {stop * 1e9:.4f}n 0 100p
 
 .control
 run
@@ -391,9 +429,9 @@ def hold_edges(times, phase, count):
     return np.array(edges)
 
 
-def fit_staircase(times, output, phase, error, beta):
-    """Settled levels, memory, slew rate, settling time constant and delay, the slow tail and the charge-injection
-    residue, from the staircase with stretched holds."""
+def fit_staircase(times, output, phase):
+    """Memory, slew rate, settling time constant and delay, and the step's part of the slow tail, from the
+    staircase's stretched holds."""
     count = len(STAIR_LEVELS)
     edges = hold_edges(times, phase, count)
     starts, finals, residues = [], [], []
@@ -405,13 +443,13 @@ def fit_staircase(times, output, phase, error, beta):
             raise BenchError(f"staircase period {period} has {window.sum()} points in its final window")
         final = float(output[window].mean())
         # at fast and 125 C a slow ringing of about 45 ns period still moves the output 23 uV over the window; the
-        # model's held value at 22 ns is the staircase's read either way, and only its split into settled level and
-        # tail depends on the final
-        if np.ptp(output[window]) > 50e-6:
+        # tail's step part compares reads at one level, so the final enters it only as that level
+        if np.ptp(output[window]) > STAIR_SETTLED:
             raise BenchError(f"staircase period {period} moves {np.ptp(output[window]) * 1e6:.3g} uV over its final window")
         starts.append(float(at(times, output, edges[period] - 0.1e-9)))
         finals.append(final)
-        residues.append([float(at(times, output, begin + HOLD_EDGE + STAIR_SHIFT + read)) - final
+        # what is left to settle at each read, the sign of model.settling: positive below a level reached from below
+        residues.append([final - float(at(times, output, begin + HOLD_EDGE + STAIR_SHIFT + read))
                          for read in STAIR_READS])
 
         # slew rate and linear decay from the waveform's first nanoseconds
@@ -439,20 +477,47 @@ def fit_staircase(times, output, phase, error, beta):
         delays.append(time_left - slewing - tau * math.log(min(size, SR * tau) / (1e-3 * size)))
     delay = float(np.median(delays))
 
-    # the read at 22 ns less the loop's own residue is the slow tail, fitted against the settled level
     read = STAIR_READS.index(READ_DELAY)
     loop = np.array([float(model.settling(finals[k], memory * finals[k - 1] if k else 0.0, SR, tau, delay, READ_DELAY))
                      for k in range(count)])
-    steps = finals[1:] - memory * finals[:-1]
-    terms = model.tail_terms(finals[1:], steps)
-    tail, *_ = np.linalg.lstsq(terms, residues[1:, read] - loop[1:], rcond=None)
+    tail = fit_tail(finals, residues[:, read] - loop)
+    return {"memory": memory, "SR": SR, "tau": tau, "delay": delay, "tail": tail}
 
-    # what the op-amp's input error does not explain of the settled level is the switches' residue
-    levels = np.array(STAIR_LEVELS)
-    charge = finals - np.polyval(error, finals) / beta
+
+def fit_tail(finals, residues):
+    """Step's part of the slow tail: what is left to settle at the read time beyond the loop's own residue, from
+    the second level on, fitted as a cubic in the level and its change from the previous level. The terms in the
+    level alone are the stretched hold's own static part, which the held levels give instead, and are dropped."""
+    level_terms = np.stack([finals[1:] ** power for power in range(4)], axis=-1)
+    terms = np.hstack([level_terms, model.tail_terms(finals[1:], np.diff(finals))])
+    fitted, *_ = np.linalg.lstsq(terms, residues[1:], rcond=None)
+    return tuple(fitted[level_terms.shape[1]:])
+
+
+def held_reads(times, output):
+    """Reads 22 ns into every hold of the levels held for four normal periods, a row a level."""
+    first = HELD_START + STAIR_SHIFT + HOLD_EDGE + READ_DELAY
+    instants = first + PERIOD * np.arange(len(HELD_LEVELS) * HELD_PERIODS)
+    return at(times, output, instants).reshape(len(HELD_LEVELS), HELD_PERIODS)
+
+
+def fit_static(reads, error, beta, memory, SR, tau, delay):
+    """Residue of the static transfer (charge_injection) from the last read of each held level: what finite_gain
+    and the loop's residue leave, a cubic in the input level."""
+    moved = np.max(np.abs(reads[:, -1] - reads[:, -2]))
+    if moved > HELD_SETTLED:
+        raise BenchError(f"a held level's read moves {moved * 1e6:.3g} uV from its third to its fourth period")
+    last = reads[:, -1]
+
+    # the settled output whose read, after the loop's residue with the level held, is the last read
+    final = last.copy()
+    for _ in range(4):
+        final = last + model.settling(final, memory * final, SR, tau, delay, READ_DELAY)
+    charge = final - np.polyval(error, final) / beta
+    levels = np.array(HELD_LEVELS)
     injection = np.polyfit(levels, charge - levels, 3)
-    return {"memory": memory, "SR": SR, "tau": tau, "delay": delay, "tail": tuple(tail), "injection": tuple(injection),
-            "finals": finals, "levels": levels, "residues": residues[:, read], "loop": loop}
+    left = charge - levels - np.polyval(injection, levels)
+    return {"injection": tuple(injection), "static_rms": float(np.sqrt(np.mean(left ** 2))), "held_moved": float(moved)}
 
 
 # spectra
@@ -470,19 +535,26 @@ def harmonic_uv(samples, cycles, order):
 
 
 def spur_order(samples, cycles):
-    """Harmonic order, 2 to 31, whose folded bin holds the largest spur."""
+    """Harmonic order of SPUR_ORDERS whose folded bin holds the largest spur."""
     amplitudes = np.abs(bins(samples, cycles))
-    amplitudes[0] = amplitudes[cycles] = 0.0
-    place = int(np.argmax(amplitudes))
     count = len(samples)
-    return next(order for order in range(2, count // 2) if spectrum.harmonic_bin(order, cycles, count) == place)
+    return max(SPUR_ORDERS, key=lambda order: amplitudes[spectrum.harmonic_bin(order, cycles, count)])
 
 
-def floor_uv(full, half, cycles, order):
-    """What the half-amplitude run holds at the spur's bin beyond the harmonic scaled down by 2**order: the
-    transient's own floor there, since a real harmonic of that order falls 6 dB a halving per order."""
-    place = spectrum.harmonic_bin(order, cycles, len(full))
-    return 1e6 * abs(bins(half, cycles)[place] - bins(full, cycles)[place] / 2 ** order)
+def floor_bins(count, cycles):
+    """Bins below Nyquist that hold neither the signal nor a harmonic that the spur search looks at."""
+    taken = {0, cycles} | {spectrum.harmonic_bin(order, cycles, count) for order in SPUR_ORDERS}
+    return [place for place in range((count + 1) // 2) if place not in taken]
+
+
+def floor_uv(samples, cycles):
+    """Largest amplitude among the floor bins: the record's own floor, which a spur must stand above."""
+    amplitudes = np.abs(bins(samples, cycles))
+    places = floor_bins(len(samples), cycles)
+    if len(places) < FLOOR_BINS_LEAST:
+        raise MeasurementError(f"{len(samples)} samples leave {len(places)} bins beside the signal and its "
+                               f"harmonics, fewer than the {FLOOR_BINS_LEAST} that a floor needs")
+    return 1e6 * float(amplitudes[places].max())
 
 
 def transistor_samples(path):
@@ -513,13 +585,12 @@ def parameters_from(gain, track, stair, noise):
         sampled_noise=noise["sampled_noise_diff_uv"] * 1e-6, hold_noise=noise["hold_noise_uv"] * 1e-6)
 
 
-def simulate(decks, folder, vdd):
-    """Every deck of the bench, at most WORKERS at once, the long transients first."""
+def simulate(decks, folder, vdd, blocks=False):
+    """Every deck of the bench, or the block check's, at most WORKERS at once, the long transients first."""
     slope = 2 * math.pi * SFDR_CYCLES / 64 * 20e6 * FULL_SCALE
-    jobs = [("transient_full", decks.transient(FULL_SCALE, "transient_full.txt")),
-            ("transient_half", decks.transient(FULL_SCALE / 2, "transient_half.txt")),
-            ("staircase", decks.staircase()), ("gain", decks.gain(vdd)), ("tracking", decks.tracking(slope)),
-            ("noise", decks.noise())]
+    jobs = [] if blocks else [("transient_full", decks.transient(FULL_SCALE, "transient_full.txt")),
+                              ("staircase", decks.staircase())]
+    jobs += [("gain", decks.gain(vdd)), ("tracking", decks.tracking(slope)), ("noise", decks.noise())]
     with ThreadPoolExecutor(max_workers=WORKERS) as pool:
         futures = {name: pool.submit(run_deck, folder, name, text) for name, text in jobs}
         logs, failures = {}, []
@@ -533,25 +604,29 @@ def simulate(decks, folder, vdd):
     return logs, slope
 
 
-def analyse(folder, logs, slope):
+def analyse(folder, logs, slope, blocks=False):
+    """Model parameters from the block decks, and the transient's held samples (None for the block check)."""
     folder = Path(folder)
     gain = fit_gain(printed(logs["gain"], [f"{kind}_{index}" for index in range(len(gain_runs()))
                                            for kind in ("out", "error")]))
     track = fit_tracking(*waveform(folder / "tracking.txt", ["lag"]), slope)
-    times, output, phase = waveform(folder / "staircase.txt", ["vout", "p2"])
-    stair = fit_staircase(times, output, phase, gain["error"], DESIGN_BETA)
     noise = printed(logs["noise"], ["sampled_noise_diff_uv", "hold_noise_uv"])
+    if blocks:
+        return parameters_from(gain, track, BLOCK_STEP, noise), None, {}
+    times, output, phase = waveform(folder / "staircase.txt", ["vout", "p2"])
+    stair = fit_staircase(times, output, phase)
+    stair |= fit_static(held_reads(times, output), gain["error"], DESIGN_BETA, stair["memory"], stair["SR"],
+                        stair["tau"], stair["delay"])
     parameters = parameters_from(gain, track, stair, noise)
-    full = transistor_samples(folder / "transient_full.txt")
-    half = transistor_samples(folder / "transient_half.txt")
-    return parameters, full, half
+    return parameters, transistor_samples(folder / "transient_full.txt"), stair
 
 
-def figures(parameters, full, half):
-    """The bench's figures: model and transistor spectra, the transient's floor and the agreement."""
+def model_figures(parameters, terms=TERMS):
+    """The model's own figures: SNDR with noise, SFDR and harmonics without, and the third harmonic of each group
+    of terms whose members are all kept."""
     rng = np.random.default_rng(SEED)
-    long = model.held_samples(parameters, SNDR_CYCLES, SNDR_COUNT, rng=rng)
-    quiet = set(TERMS) - {"noise"}
+    long = model.held_samples(parameters, SNDR_CYCLES, SNDR_COUNT, rng=rng, terms=terms)
+    quiet = set(terms) - {"noise"}
     low = model.held_samples(parameters, SFDR_CYCLES, 64, terms=quiet)
     high = model.held_samples(parameters, 29, 64, terms=quiet)
     result = {"sndr_db": spectrum.sndr_db(long, SNDR_CYCLES), "model_sfdr_db": spectrum.sfdr_db(low, SFDR_CYCLES)}
@@ -559,19 +634,35 @@ def figures(parameters, full, half):
         result[f"model_hd{order}_uv"] = harmonic_uv(low, SFDR_CYCLES, order)
     result["model_sfdr_high_db"] = spectrum.sfdr_db(high, 29)
     result["model_hd3_high_uv"] = harmonic_uv(high, 29, 3)
-    for group, terms in GROUPS.items():
-        alone = model.held_samples(parameters, SFDR_CYCLES, 64, terms=terms)
-        result[f"model_hd3_{group}_uv"] = harmonic_uv(alone, SFDR_CYCLES, 3)
+    for group, members in GROUPS.items():
+        if set(members) <= quiet:
+            alone = model.held_samples(parameters, SFDR_CYCLES, 64, terms=members)
+            result[f"model_hd3_{group}_uv"] = harmonic_uv(alone, SFDR_CYCLES, 3)
+    return result
 
+
+def sndr_limit(path=LIMITS):
+    """The specification's least model SNDR (row sndr_model)."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: {error}") from None
+    limits = [row.get("min") for row in rows if row.get("name") == "sndr_model"]
+    if len(limits) != 1 or not isinstance(limits[0], (int, float)):
+        raise BenchError(f"{path} holds no single row sndr_model with a least value")
+    return float(limits[0])
+
+
+def figures(parameters, full):
+    """The bench's figures: model and transistor spectra, the transient's floor and the agreement."""
+    result = model_figures(parameters)
     order = spur_order(full, SFDR_CYCLES)
     spur = harmonic_uv(full, SFDR_CYCLES, order)
-    floor = floor_uv(full, half, SFDR_CYCLES, order)
+    floor = floor_uv(full, SFDR_CYCLES)
     result["transistor_sfdr_db"] = spectrum.sfdr_db(full, SFDR_CYCLES)
     result["transistor_spur_order"] = order
     for order_shown in (2, 3, 5):
         result[f"transistor_hd{order_shown}_uv"] = harmonic_uv(full, SFDR_CYCLES, order_shown)
-    result["transistor_half_hd3_uv"] = harmonic_uv(half, SFDR_CYCLES, 3)
-    result["transistor_half_sfdr_db"] = spectrum.sfdr_db(half, SFDR_CYCLES)
     result["transistor_floor_uv"] = floor
     margin = math.inf if floor == 0 else 20 * math.log10(spur / floor)
     result["transistor_floor_margin_db"] = margin
@@ -580,37 +671,51 @@ def figures(parameters, full, half):
     return result
 
 
-def parameter_lines(p):
-    """One line a parameter: its value and the block simulation that gave it."""
+def parameter_lines(p, static=None):
+    """One line a parameter: its value and the block simulation that gave it; without the static fit's figures,
+    the lines of the block check."""
     ron = lambda level: np.polyval(p.ron, level)
     error = lambda level: 1e6 * np.polyval(p.error, level)
     injection = lambda level: 1e6 * np.polyval(p.injection, level)
-    tail = lambda level: 1e6 * float(model.settling_tail(level, level * (1 - p.memory), p.tail))
-    return [
+    tail = lambda level, previous: 1e6 * float(model.settling_tail(level, level - previous, p.tail))
+    lines = [
         f"A: {p.A:.6g} ({20 * math.log10(p.A):.2f} dB), gain deck (hold configuration at DC), slope of the input error at 0 V",
         f"op-amp input error: {error(-0.5):.3f}, {error(0):.3f} and {error(0.5):.3f} uV at -0.5, 0 and +0.5 V, "
         "gain deck, degree-5 fit over 11 levels",
-        f"beta: {p.beta:g}, the architecture's budget, not simulated (it splits the settled level between finite_gain "
-        "and charge_injection)",
-        f"SR: {p.SR * 1e-6:.6g} V/us, staircase deck, largest slope of the steps above 0.35 V",
-        f"tau: {p.tau * 1e9:.6g} ns, staircase deck, residue falling from 1% to 0.1% of the step",
-        f"delay: {p.delay * 1e9:.6g} ns, staircase deck, hold edge to the start of slewing",
-        f"memory: {p.memory:.6g}, staircase deck, output at the hold edge against the previous settled level",
-        f"tail: {tail(-0.5):.3f}, {tail(0):.3f} and {tail(0.5):.3f} uV at -0.5, 0 and +0.5 V held twice, staircase "
-        "deck, residue 22 ns into hold less the loop's own, cubic in level and step",
+        f"beta: {p.beta:g}, the architecture's budget, not simulated (it splits the static transfer between "
+        "finite_gain and charge_injection)",
+    ]
+    if static is not None:
+        lines += [
+            f"SR: {p.SR * 1e-6:.6g} V/us, staircase deck, largest slope of the steps above 0.35 V",
+            f"tau: {p.tau * 1e9:.6g} ns, staircase deck, residue falling from 1% to 0.1% of the step",
+            f"delay: {p.delay * 1e9:.6g} ns, staircase deck, hold edge to the start of slewing",
+            f"memory: {p.memory:.6g}, staircase deck, output at the hold edge against the previous settled level",
+            f"tail: {tail(0.5, -0.5):.3f}, {tail(-0.5, 0.5):.3f} and {tail(0.0, -0.5):.3f} uV at +0.5 V after -0.5 V, "
+            "-0.5 V after +0.5 V and 0 V after -0.5 V, staircase deck (stretched holds), left to settle 22 ns into "
+            "hold beyond the loop's own residue, the terms of a cubic in level and change that hold the change",
+            f"charge injection: {injection(-0.5):.3f}, {injection(0):.3f} and {injection(0.5):.3f} uV at -0.5, 0 and "
+            f"+0.5 V, staircase deck (levels held four normal periods), read 22 ns into the last hold less "
+            f"finite_gain, cubic fit over {len(HELD_LEVELS)} levels with {static['static_rms'] * 1e6:.3g} uV rms "
+            f"left; the reads moved by at most {static['held_moved'] * 1e6:.3g} uV from the third period to the fourth",
+        ]
+    else:
+        lines += ["staircase deck not run: charge injection, settling and tail are left out of the block check"]
+    lines += [
         f"Ron: {ron(0.35):.3f}, {ron(0.6):.3f} and {ron(0.85):.3f} ohm at 0.35, 0.6 and 0.85 V with Rs {p.Rs:g} ohm "
         f"and CH {p.CH * 1e12:.4g} pF, tracking deck, lag behind a triangle at the sine's largest slope",
-        f"charge injection: {injection(-0.5):.3f}, {injection(0):.3f} and {injection(0.5):.3f} uV at -0.5, 0 and "
-        "+0.5 V, staircase deck, settled level less finite_gain, cubic fit over 6 levels",
         f"trim step: {p.step * 1e3:.6g} mV, gain deck, code 17 against code 16 at 0 V",
         f"noise: {p.sampled_noise * 1e6:.6g} uV sampled and {p.hold_noise * 1e6:.6g} uV in hold, noise deck, "
         ".noise estimates",
     ]
+    return lines
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m bedsha.model_bench")
-    parser.parse_args(argv)
+    parser.add_argument("--blocks", action="store_true",
+                        help="run the gain, tracking and noise decks alone, and fail below the least SNDR of sndr_model")
+    args = parser.parse_args(argv)
     started = time.monotonic()
     try:
         folder = Path(os.environ.get("SIGNOFF_DIR") or ".")
@@ -620,27 +725,34 @@ def main(argv=None):
         vdd = float(os.environ.get("SIGNOFF_VDD") or "nan")
         if not 1.0 < vdd < 1.4:
             raise BenchError(f"SIGNOFF_VDD is {os.environ.get('SIGNOFF_VDD')!r}, not a supply of this macro")
+        limit = sndr_limit() if args.blocks else None
         line = leaves_line(netlist)
         leaves = [path.resolve() for path in unlisted_leaves(netlist, Path("build/leaves"))]
         decks = Decks(header, netlist, Path("benches"), leaves)
-        logs, slope = simulate(decks, folder, vdd)
-        parameters, full, half = analyse(folder, logs, slope)
-        result = figures(parameters, full, half)
+        logs, slope = simulate(decks, folder, vdd, blocks=args.blocks)
+        parameters, full, static = analyse(folder, logs, slope, blocks=args.blocks)
+        result = model_figures(parameters, BLOCK_TERMS) if args.blocks else figures(parameters, full)
     except (BenchError, MeasurementError, model.ModelError) as error:
         print(f"bedsha.model_bench: {error}", file=sys.stderr)
         return 1
+
+    # the verdict of the block check goes first, since signoff shows the first line of a failed command
+    failed = args.blocks and result["sndr_db"] < limit
+    if failed:
+        print(f"bedsha.model_bench: model SNDR {result['sndr_db']:.4g} dB from the block decks, under the "
+              f"{limit:g} dB of sndr_model", file=sys.stderr, flush=True)
     print(line)
-    for text in parameter_lines(parameters):
+    for text in parameter_lines(parameters, None if args.blocks else static):
         print(f"parameter {text}")
     for name, value in result.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    if "sfdr_error_db" not in result:
+    if "sfdr_error_db" not in result and not args.blocks:
         print(f"bedsha.model_bench: the transient's floor is {result['transistor_floor_margin_db']:.3g} dB under its "
               f"spur, less than {FLOOR_MARGIN:g}, so sfdr_error_db is not given", file=sys.stderr)
     children = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {children.ru_utime + children.ru_stime:.6g}")
     print(f"wall_s = {time.monotonic() - started:.6g}")
-    return 0
+    return 1 if failed else 0
 
 
 if __name__ == "__main__":
