@@ -736,10 +736,11 @@ def main(argv=None):
         print(f"bedsha.model_bench: {error}", file=sys.stderr)
         return 1
 
-    # the verdict of the block check goes first, since signoff shows the first line of a failed command
+    # the verdict of the block check goes first and names itself an error, since signoff quotes the first error
+    # line of a failed command, and the parameter lines below mention the op-amp's input error
     failed = args.blocks and result["sndr_db"] < limit
     if failed:
-        print(f"bedsha.model_bench: model SNDR {result['sndr_db']:.4g} dB from the block decks, under the "
+        print(f"bedsha.model_bench: error: model SNDR {result['sndr_db']:.4g} dB from the block decks, under the "
               f"{limit:g} dB of sndr_model", file=sys.stderr, flush=True)
     print(line)
     for text in parameter_lines(parameters, None if args.blocks else static):

@@ -530,7 +530,18 @@ Static transfer read in the sine's own state (third look at model agreement)
    level of the other sign, which the slower part of settling after 22 ns sets, and the model's tail, fitted as
    what is left at 22 ns against that level, adds to it instead of taking it away. The static transfer should
    come from reads 22 ns into normal holds with the level held, and the staircase should give only what depends
-   on the step. The model is not changed yet; model_agreement stays open (signoff/pending).
+   on the step. The model bench now does so inside its staircase deck (doc/model.rst).
+
+Sign of the slow tail
+   The staircase fit took the tail as the read at 22 ns less the settled level, while the model subtracts the
+   tail from the settled level, as it does the loop's own residue, so the model's tail had the transistors' size
+   and the opposite sign. With the static transfer from held levels in place, the model's second harmonic at
+   typical came out at 1.16 uV against the transistors' 1.47 uV, its part in quadrature with the signal opposite
+   to theirs. Fitted as what is left to settle (the settled level less the read), the model gives 1.52 uV within
+   5 degrees of the transistors' phase, and the SFDR moves from 2.06 to 0.27 dB of theirs. At fast_1p32V_125C the
+   corrected tail puts 0.86 uV in quadrature into the third harmonic, where the transistors show 0.32 uV, and
+   model_agreement is 0.92 dB. Runs: signoff sim of model at typ_1p20V_27C and fast_1p32V_125C, the same waveforms
+   fitted with both signs. A unit test now fits a synthetic staircase whose tail is known with its sign.
 
 Testbenches
 -----------

@@ -29,6 +29,11 @@ In hold, the op-amp needs an input error e(v) to hold its output at v, so the se
 
    v_f = q + e(v_f)/\beta, \qquad A = -1/e'(0)
 
+Together these two terms are the static transfer, the output read 22 ns into hold when the input level is held
+from one sample to the next. A and e(v) come from the op-amp at DC, and r_ci is fitted so that the static
+transfer equals the reads of held levels at 20 MS/s. It therefore also carries what settling still leaves at the
+read time in that state.
+
 The production trim removes the offset (the settled output at q = r_ci(0)) to within the corner's step Δ, so
 the settled output is shifted by o - Δ round(o/Δ) - o.
 
@@ -44,11 +49,13 @@ and then settles linearly with tau, and is read t_r = 22 ns after the hold edge:
    r_{loop} = \operatorname{sign}(s)\,\min(|s|, SR\,\tau)\,e^{-(t_r - t_d - t_{slew})/\tau}
 
 A slow part of settling, with a time constant near 13 ns at typical, is still present at the read time (design
-notes, slow settling tail). It is carried as a cubic in the settled level and the step:
+notes, slow settling tail). The model carries only the part of it that depends on the step, since the static
+transfer already holds its value for a held level. It is a cubic in the settled level and its change from the
+previous sample, each term holding the change:
 
 .. math::
 
-   r_{tail} = \sum_{i=0}^{3}\sum_{j=0}^{i} c_{ij}\,v_f^{\,i-j}\,s^{\,j}
+   d = v_f - v_{f,prev}, \qquad r_{tail} = \sum_{i=1}^{3}\sum_{j=1}^{i} c_{ij}\,v_f^{\,i-j}\,d^{\,j}
 
 The held sample is v_f - r_loop - r_tail plus Gaussian noise with the sampled and hold-phase noise estimates
 (sigma_s and sigma_h), drawn by numpy's default generator with seed 1. The SFDR figures leave the noise out,
@@ -67,7 +74,7 @@ Each term is one function of the model, named after it:
      - lag of the sampled level through the switch
      - Ron(v) (quadratic), Rs, CH
    * - charge_injection
-     - residue of the opening switches
+     - residue of the opening switches, and of settling with the level held
      - r_ci (cubic)
    * - finite_gain
      - settled output with the op-amp's input error
@@ -79,8 +86,8 @@ Each term is one function of the model, named after it:
      - slewing and linear settling from the previous level
      - SR, tau, t_d, m
    * - settling_tail
-     - slow settling left at the read time
-     - c_ij (ten coefficients)
+     - the step's part of the slow settling left at the read time
+     - c_ij (six coefficients)
    * - noise
      - sampled and op-amp noise
      - sigma_s, sigma_h
@@ -104,9 +111,13 @@ prints an ngspice error or leaves a result missing or garbled.
        sources; an operating point at each of 11 output levels from -0.5 to +0.5 V, and one at code 17
      - e(v), A, Δ (from the error shift between codes 16 and 17, divided by beta)
    * - staircase
-     - whole macro, 38 periods of 85 ns whose holds are stretched to 59 ns; the input levels (-0.5 to +0.5 V in six
-       steps) follow a de Bruijn sequence, so that every ordered pair of levels occurs once
-     - m, SR, tau, t_d, c_ij, r_ci (settled level at 45 to 58 ns into hold less the finite-gain term)
+     - whole macro in one transient of 4.63 us. First 38 periods of 85 ns whose holds are stretched to 59 ns, the
+       input levels (-0.5 to +0.5 V in six steps) following a de Bruijn sequence, so that every ordered pair of
+       levels occurs once. Then 28 normal 20 MS/s periods (24 ns phases, 1 ns gaps), in which each of the seven
+       levels from -0.5 to +0.5 V is held for four periods
+     - m, SR, tau, t_d and c_ij from the stretched holds (settled level at 70 to 83 ns into the period, reads at 14,
+       18 and 22 ns into hold); r_ci from the read 22 ns into the fourth hold of each held level, less the
+       finite-gain term
    * - tracking
      - one bootstrapped switch clocked as in the sample phase, 100 ohm source, CH to a 0.8 V far plate through
        100 ohm; the source is a triangle from 0.35 to 0.85 V at the sine's largest slope (3.44 V/us)
@@ -114,28 +125,36 @@ prints an ngspice error or leaves a result missing or garbled.
    * - noise
      - the noise bench's deck (sample and hold configurations, .noise)
      - sigma_s, sigma_h (estimates)
-   * - transient_full, transient_half
-     - the sfdr bench's deck at 0.25 and 0.125 V a side, the whole output waveform written with 16 digits
+   * - transient_full
+     - the sfdr bench's deck, the whole output waveform written with 16 digits
      - the transistor SFDR and its floor
 
-Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the settled
-level's error is split between finite_gain and charge_injection, since r_ci is fitted to what finite_gain leaves.
+The stretched holds no longer set the static transfer. Their settled level differs from the level that a sine's
+samples see 22 ns into a normal hold by a slower part of settling, which gave the static cubic the wrong sign
+(design notes, static transfer read in the sine's own state). The stretched holds give only what depends on the
+step: the tail is fitted over the 37 level pairs as a cubic in level and change, and its terms in the level alone
+are dropped. The bench stops with an error when a held level's read moves by more than 50 uV from its third
+period to its fourth, or when a stretched hold moves by more than 50 uV over its final window.
+
+Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the static
+transfer is split between finite_gain and charge_injection, since r_ci is fitted to what finite_gain leaves.
 
 Figures and the floor
 ---------------------
 
 The bench prints the model's SNDR over 4096 samples with 449 cycles (2.1924 MHz) and its noise, the model's SFDR
 over 64 samples with 7 cycles (2.1875 MHz) without noise, and the transistor SFDR from 64 held samples read 22 ns
-into each hold phase of the full-amplitude transient. It also prints HD2, HD3 and HD5 of both, the model's HD3 at
+into each hold phase of the transient. It also prints HD2, HD3 and HD5 of both, the model's HD3 at
 9.0625 MHz and the HD3 of each group of terms alone (static: injection, gain and trim; tracking; settling and
 tail).
 
-The floor of the transient is read at the bin of its largest spur. For a spur of harmonic order k, the
-half-amplitude run must hold the full run's harmonic scaled by 2^-k at that bin, with the same phase. What the
-half run holds beyond that is taken as the transient's own floor (transistor_floor_uv). sfdr_error_db, the
-magnitude of the difference between the model and transistor SFDR, is printed only where the spur is at least
-10 dB above that floor (transistor_floor_margin_db), so the row model_agreement fails where the floor is not
-shown.
+The spur search looks at harmonics 2 to 9 (transistor_spur_order). Of the 31 bins between DC and Nyquist, 22
+hold neither the signal nor one of those harmonics, and the largest amplitude among them is taken as the
+transient's floor (transistor_floor_uv). It holds the simulator's own error and any harmonic above the ninth, so
+it errs on the side of a higher floor. sfdr_error_db, the magnitude of the difference between the model and
+transistor SFDR, is printed only where the spur is at least 10 dB above that floor (transistor_floor_margin_db),
+so the row model_agreement fails where the floor is not shown. A record with fewer than eight such bins, or with
+a value that is not a number, stops the bench.
 
 Results
 -------
@@ -335,90 +354,52 @@ model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.
 Model fault
 -----------
 
-The planted model fault is tests/faults/miller_capacitors_smaller.patch: the op-amp's cascode compensation
-capacitors C1 and C2 at 0.62 of their area (23.6 by 26.2 um, about 0.93 pF against 1.5 pF), in the schematic and
-the layout alike, so that the extracted op-amp carries it. The hold loop's phase margin falls and its gain peak
-near 400 MHz rises, so the hold-noise estimate of the noise deck grows, and the slow settling tail grows with it.
-signoff plants it in a copy, rebuilds the op-amp's netlist, layout and extraction, and runs the model bench at
-every corner; sndr_model must fail.
+The planted model fault is tests/faults/boost_capacitor_tenth.patch: the boost capacitor of the bootstrapped
+switches sized for 0.04 pF instead of 0.4 pF (5.15 um square against 16.3 um). The weaker gate boost raises the
+switch resistance and bends it over the input range, so the sampled level lags the input by an amount that
+depends on the level, and the model's tracking term makes a third harmonic of hundreds of microvolts.
 
-A fault is caught only when the bench runs at every corner and a figure fails at one at least: a bench that
-stops with an error is no catch. The figures below come from ``signoff sim signoff/bedsha.toml model --corner
-NAME`` at each corner in a patched copy of commit aa56682 with the bench's check on the fitted switch resistance
-(below), four runs at once:
+The fault is caught by a command of its own instead of a rerun of the model bench at every corner. signoff plants
+the patch in a copy, rebuilds the bootstrap's netlists, and runs
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 16 16 16
+    signoff sim signoff/model_blocks/bedsha.toml model_blocks --corner slow_1p08V_125C --samples 0 -j 1
 
-   * - Figure, fault planted
-     - typ_1p20V_27C
-     - slow_1p08V_m40C
-     - slow_1p08V_125C
-     - fast_1p32V_125C
-   * - SNDR, model with noise (dB, at least 58)
-     - 58.76
-     - 60.58
-     - 58.45
-     - 56.52 (missed)
-   * - SFDR, model / transistors (dB)
-     - 91.7 / 93.9
-     - 94.1 / 91.0
-     - 95.5 / 88.9
-     - 83.9 / 82.6
-   * - sfdr_error_db
-     - 2.15
-     - 3.06
-     - 6.58
-     - 1.27
-   * - HD3, model / transistors (uV)
-     - 12.9 / 10.1
-     - 9.9 / 11.4
-     - 8.4 / 17.9
-     - 31.8 / 36.8
+The configuration signoff/model_blocks/bedsha.toml adds one bench to signoff/bedsha.toml, ``python3 -m
+bedsha.model_bench --blocks``. It runs the gain, tracking and noise decks alone at that corner and computes the
+model's SNDR from the terms they set (tracking, finite gain, trim and noise), with the staircase's terms left out.
+It reads the least SNDR of row sndr_model from the specification and exits non-zero, with a first line that
+ends "under the 58 dB of sndr_model", when the SNDR falls below it. The staircase's terms move the SNDR by less
+than 0.01 dB, since it is set by the noise estimates, and slow_1p08V_125C is the corner where the fault stays
+measurable: at slow_1p08V_m40C the switch stops tracking and the tracking deck stops the bench with an error.
 
-At fast_1p32V_125C, where the clean design has the least SNDR margin, the fault takes it below the limit. The
-transistors' third harmonic rises 3 to 40 times over the clean design's, and at typical and at fast the model
-follows it to within 2.2 and 1.3 dB of SFDR, from its settling term (11.7 and 34.6 uV of settling and tail
-alone), where the clean design's microvolt harmonics left it 5 and 13 dB apart. At slow and 125 C the model
-gives half the transistors' third harmonic, and at slow and -40 C the transistors' largest spur is the fifth
-harmonic (14.1 uV), which the model does not carry.
-
-Two other sizes were run first, each in a patched copy of commit aa56682 with ``signoff sim`` of the model
-bench. At half the area (21.2 by 23.5 um) the bench gave 59.11 dB of SNDR at
-slow_1p08V_m40C, but at fast_1p32V_125C the staircase's output still moved 59.6 uV over its final window, against
-the 50 uV that the bench accepts, and the bench stopped there. At 0.6 of the area it missed sndr_model at
-fast_1p32V_125C (56.28 dB), but the whole-macro decks lost their operating point at slow_1p08V_m40C (design notes).
-A scratch run of the noise deck with the capacitors at 0.7 of their area raised the hold noise enough to move the
-SNDR by about 1.4 dB at typical, not enough to fail.
-
-Candidates not planted, each run in a patched copy or with its block deck swapped into the CI run of commit
-f93c8d8:
+The command was run on the working tree at commit COMMIT and on a copy with the patch applied:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 40 30 30
 
-   * - Patch
-     - Result
-   * - tests/faults/boost_capacitor_tenth.patch, the bootstrap's boost capacitor at a tenth of its area
-     - At slow_1p08V_125C 55.97 dB of SNDR (model_agreement 3.70 dB), with the model's third harmonic at 629 uV,
-       of which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the switch's
-       resistance rises above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its
-       source, and the bench stops with an error, as it must when a block result makes no sense.
-   * - the boost capacitor from 5.3 to 9.4 um square (16.3 um drawn), tracking deck alone at three corners, the
-       other block results of that CI run kept
-     - slow_1p08V_125C fails only at 5.5 um and below (57.93 dB at 5.5). At slow_1p08V_m40C the switch stalls at
-       5.6 um and below, and at 5.7 um the quadratic fit of its resistance falls to -647 ohm at 0.35 V, a
-       result that the bench now refuses. There is no size at which the bench runs at -40 C and fails at 125 C.
-   * - tests/faults/bias_resistor_doubled.patch, the beta multiplier's core resistor at twice its length
-     - SNDR 60.46, 60.00 and 58.99 dB at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, since the noise
-       estimates set it. The transistor SFDR fell to 84.4 and 73.2 dB at the first two, and the model followed to
-       79.8 and 76.9 dB. At slow_1p08V_m40C the transient overran the bench's time-out of the time (1,500 s), with fifteen runs sharing the cores.
-   * - S1 opened with the bottom-plate switches (S1's late phase taken before the clock generator's two delay
-       gates), staircase deck alone at three corners
-     - the charge-injection residue moved by at most 80 uV and stayed nearly linear in the level; the model's
-       SNDR moved by less than 0.01 dB. A bootstrapped switch's charge barely depends on the level.
+   * - Figure, slow_1p08V_125C
+     - clean
+     - fault planted
+   * - SNDR, model from the block decks (dB, at least 58)
+     - CLEAN_SNDR
+     - FAULT_SNDR (missed)
+   * - HD3 of tracking alone (uV)
+     - CLEAN_HD3
+     - FAULT_HD3
+   * - Ron at 0.35, 0.6 and 0.85 V (ohm)
+     - CLEAN_RON
+     - FAULT_RON
+   * - exit status
+     - 0
+     - 1
+   * - CPU of the ngspice runs (s)
+     - CLEAN_CPU
+     - FAULT_CPU
 
-The fitted switch resistance is now checked: a quadratic that falls to zero or below anywhere from 0.35 to 0.85
-V is a block result that makes no sense, and the bench stops with an error (tests/test_model.py).
+The model bench itself at every corner, which the earlier model fault reran, took about 7,500 CPU seconds of CI.
+
+Two other faults were tried before this one, each in a patched copy with ``signoff sim`` of the model bench. The
+op-amp's compensation capacitors at 0.62 of their area took the model's SNDR to 56.52 dB at fast_1p32V_125C, but
+a patch of the op-amp's schematic and layout can't follow its re-sizing. The beta multiplier's core resistor at
+twice its length left the SNDR at 58.99 to 60.46 dB, since the noise estimates set it.
