@@ -132,8 +132,8 @@ prints an ngspice error or leaves a result missing or garbled.
 The stretched holds no longer set the static transfer. Their settled level differs from the level that a sine's
 samples see 22 ns into a normal hold by a slower part of settling, which gave the static cubic the wrong sign
 (design notes, static transfer read in the sine's own state). The stretched holds give only what depends on the
-step: the tail is fitted over the 37 level pairs as a cubic in level and change, and its terms in the level alone
-are dropped. The bench stops with an error when a held level's read moves by more than 50 uV from its third
+step. What is left to settle 22 ns into hold (the settled level less the read) beyond the loop's own residue is
+fitted over the 37 level pairs as a cubic in level and change, and the terms in the level alone are dropped. The bench stops with an error when a held level's read moves by more than 50 uV from its third
 period to its fourth, or when a stretched hold moves by more than 50 uV over its final window.
 
 Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the static
@@ -159,11 +159,11 @@ a value that is not a number, stops the bench.
 Results
 -------
 
-The figures below come from ``signoff sim signoff/bedsha.toml model --corner NAME``, with the op-amp and the DAC
-extracted and the other leaves as schematics: typ_1p20V_27C at commit a7cca5f, both slow corners at commit
-1b36040 and fast_1p32V_125C at commit 6dc7168. The later commits changed only the gain deck's tolerance (at
-slow_1p08V_125C its input errors moved by less than 0.2 nV) and the staircase's final-window check. Harmonics are in uV of the 0.5 V
-differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
+The figures below are model figures from ``signoff sim signoff/bedsha.toml model --corner NAME -j 1 --samples 0``
+on the working tree, not from CI, with the op-amp and the DAC extracted and the other leaves as schematics:
+typ_1p20V_27C at commit 03f58bd, the other corners at commit c35d909, which changed only the block check's
+failure line. The runs went one after the other while other simulations shared the machine's cores. Harmonics
+are in uV of the 0.5 V differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
 
 .. list-table::
    :header-rows: 1
@@ -175,121 +175,123 @@ differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
      - slow_1p08V_125C
      - fast_1p32V_125C
    * - SNDR, model with noise (dB)
-     - 60.76
-     - 62.29
-     - 60.28
-     - 58.98
+     - 60.83
+     - 62.36
+     - 60.31
+     - 58.97
    * - SFDR, model (dB)
-     - 105.8
-     - 110.2
-     - 97.51
-     - 89.42
+     - 110.37
+     - 110.48
+     - 99.11
+     - 100.85
    * - SFDR, transistors (dB)
-     - 110.7
-     - 107.9
-     - 99.01
-     - 102.2
+     - 110.63
+     - 107.48
+     - 98.81
+     - 101.78
    * - sfdr_error_db (dB)
-     - 4.97
-     - 2.33
-     - 1.49
-     - 12.78
+     - 0.27
+     - 3.00
+     - 0.30
+     - 0.92
    * - order of the transistors' largest spur
      - 2
      - 3
      - 3
      - 3
-   * - floor of the transient at that bin (uV)
-     - 0.15
-     - 0.525
-     - 0.183
-     - 0.232
+   * - floor of the transient (uV)
+     - 0.0298
+     - 0.0794
+     - 0.0837
+     - 0.0200
    * - spur above the floor (dB)
-     - 19.71
-     - 11.73
-     - 29.73
-     - 24.47
-   * - HD2, model (uV)
-     - 2.25
-     - 1.04
-     - 1.48
-     - 1.45
-   * - HD2, transistors (uV)
-     - 1.45
-     - 1.24
-     - 1.61
-     - 0.577
-   * - HD3, model (uV)
-     - 2.57
-     - 1.55
-     - 6.65
-     - 16.90
-   * - HD3, transistors (uV)
-     - 0.227
-     - 2.02
-     - 5.6
-     - 3.88
-   * - HD3, transistors at half amplitude (uV)
-     - 0.0353
-     - 0.608
-     - 0.518
-     - 0.254
-   * - HD5, model (uV)
-     - 0.0365
-     - 0.0446
-     - 0.646
-     - 0.934
-   * - HD5, transistors (uV)
-     - 0.0421
-     - 0.589
-     - 0.425
-     - 0.376
+     - 33.9
+     - 28.5
+     - 36.7
+     - 46.2
+   * - HD2, model / transistors (uV)
+     - 1.52 / 1.47
+     - 0.771 / 1.28
+     - 1.52 / 1.60
+     - 0.824 / 0.616
+   * - HD3, model / transistors (uV)
+     - 0.335 / 0.242
+     - 1.50 / 2.11
+     - 5.54 / 5.73
+     - 4.53 / 4.07
+   * - HD5, model / transistors (uV)
+     - 0.0366 / 0.065
+     - 0.0446 / 0.447
+     - 0.645 / 0.44
+     - 0.934 / 0.429
    * - HD3 of the static terms alone (uV)
-     - 1.34
-     - 0.761
-     - 5.68
-     - 6.59
+     - 0.113
+     - 1.17
+     - 5.71
+     - 4.18
    * - HD3 of tracking alone (uV)
      - 0.0736
      - 1.11
      - 0.555
      - 0.645
    * - HD3 of settling and tail alone (uV)
-     - 1.26
-     - 0.589
-     - 1.07
-     - 10.34
+     - 0.435
+     - 2.75
+     - 0.721
+     - 0.865
    * - SFDR, model at 9.0625 MHz (dB)
-     - 100.4
-     - 99.18
-     - 95.18
-     - 87.61
+     - 101.93
+     - 102.47
+     - 101.65
+     - 94.98
    * - HD3, model at 9.0625 MHz (uV)
-     - 3.63
-     - 5.49
-     - 8.71
-     - 20.82
+     - 1.16
+     - 2.99
+     - 3.84
+     - 8.91
+   * - CPU of the ngspice runs (s)
+     - 1,446
+     - 1,620
+     - 1,504
+     - 1,429
+   * - wall time (s)
+     - 697
+     - 779
+     - 711
+     - 708
 
-sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.98 dB), where the hold-phase
-noise estimate is largest. model_agreement is met at both slow corners and missed at typ_1p20V_27C and
-fast_1p32V_125C (signoff/pending).
+sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.97 dB), where the hold-phase
+noise estimate is largest. model_agreement is met at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, within
+1 dB, and missed at slow_1p08V_m40C by 0.002 dB (3.002 dB).
 
-At slow_1p08V_125C the transistors' spur is a third harmonic of 5.60 uV that falls to 0.52 uV at half amplitude,
-close to the 0.70 uV of a pure cubic, and the model puts 5.68 of its 6.65 uV in the static terms, so the
-mechanism is static there. At slow_1p08V_m40C the model's third harmonic rises from 1.55 to 5.49 uV between 2.19
-and 9.06 MHz, with tracking its largest part, so the mechanism is dynamic. At typ_1p20V_27C the transistors' spur is the second
-harmonic. At fast_1p32V_125C the model's third harmonic is more than four times the transistors', mostly from the
-slow tail, whose ringing the stretched staircase does not read in the state of a 20 MS/s sine.
+Where it is met, the static transfer from the held levels carries the transistors' spur. At slow_1p08V_125C and
+fast_1p32V_125C the static terms alone give 5.71 and 4.18 uV of third harmonic, against 5.73 and 4.07 uV for
+the transistors. At typ_1p20V_27C the spur is the second harmonic, which the model gives within 0.05 uV, and
+the transistors' third harmonic (0.24 uV) stays below it. Compared as phasors relative to the signal, from the
+same runs' records, the model's second harmonic lies within 5 and 12 degrees of the transistors' at typ_1p20V_27C and slow_1p08V_125C,
+with the tail setting its part in quadrature.
 
-At slow_1p08V_m40C the half-amplitude run holds 0.61 uV of third harmonic against 0.25 uV for a pure cubic, so the
-floor estimate (0.52 uV, 11.7 dB under the spur) includes part of the dynamic harmonic, which does not scale as a
-cube. The estimate errs on the side of a higher floor.
+At slow_1p08V_m40C the static terms give 1.17 uV of third harmonic with the sign of the transistors' 2.11 uV,
+tracking adds 1.11 uV in quadrature, and the step's part of the tail adds 2.63 uV in phase with the static part
+but of the opposite sign, so the model gives 1.50 uV. The stretched staircase's steps do not hold the tail in
+the state of a 20 MS/s sine at this corner (SR 293 V/us, t_d 3.8 ns, m 0.52). Refitted from the same run's
+waveforms over the smaller changes only (up to 0.4, 0.6 or 0.8 V), the tail moved the agreement between 1.3
+and 6.3 dB with the limit on the change, so no limit was adopted. The step's
+part read in normal periods, a level following a held level, would read the tail in the sine's own state.
+
+At fast_1p32V_125C the tail and tracking put 1.5 uV of the model's third harmonic in quadrature, where the
+transistors show 0.3 uV, so the model's SFDR lies 0.92 dB under theirs.
+
+The CPU time of a corner is 1,429 to 1,620 s, against about 1,300 to 1,460 s in CI with the half-amplitude
+transient and the stretched staircase alone. The half-amplitude transient (3.4 us of the whole macro) is gone,
+and the staircase is 1.4 us longer. The runs shared the cores with other work, which raises the CPU time of
+each.
 
 The parameters that the block decks gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 34 16 16 16 16
 
    * - Parameter
      - typ_1p20V_27C
@@ -299,38 +301,53 @@ The parameters that the block decks gave:
    * - A (dB)
      - 73.90
      - 76.49
-     - 67.86
-     - 69.79
+     - 67.90
+     - 69.85
    * - e(v) at -0.5, 0 and +0.5 V (uV)
-     - 350.8, 246.2, 141.6
+     - 350.8, 246.2, 141.5
      - 307.2, 228.9, 150.6
-     - 425.5, 205.1, -15.2
-     - 423.9, 244.1, 64.2
+     - 424.9, 205.7, -13.6
+     - 423.5, 244.8, 66.2
    * - SR (V/us)
-     - 415
-     - 288
-     - 242
-     - 468
+     - 421
+     - 293
+     - 249
+     - 475
    * - tau (ns)
-     - 1.17
-     - 1.39
+     - 1.22
+     - 1.43
      - 1.48
-     - 0.78
+     - 0.83
    * - t_d (ns)
-     - 1.32
-     - 3.73
-     - 1.12
-     - 1.63
+     - 1.29
+     - 3.76
+     - 1.55
+     - 1.61
    * - m
-     - 0.315
-     - 0.517
-     - 0.434
-     - 0.185
-   * - tail at -0.5, 0 and +0.5 V held twice (uV)
-     - 0.0, 11.9, 28.7
-     - 5.9, 13.5, 21.1
-     - 5.5, 14.9, 25.9
-     - -42.5, 7.7, 58.9
+     - 0.318
+     - 0.518
+     - 0.436
+     - 0.188
+   * - tail at +0.5 V after -0.5 V, -0.5 V after +0.5 V and 0 V after -0.5 V (uV)
+     - -11.5, -0.6, -0.5
+     - -9.8, -4.1, -3.6
+     - -15.0, 0.8, 1.1
+     - -22.7, 9.8, -0.1
+   * - r_ci at -0.5, 0 and +0.5 V (uV)
+     - -32.9, 10.9, 58.9
+     - -43.3, 6.7, 58.1
+     - -31.9, 11.0, 56.6
+     - -55.4, 17.5, 89.3
+   * - r_ci fit, rms left (uV)
+     - 0.0971
+     - 0.182
+     - 0.132
+     - 0.73
+   * - held reads, third to fourth period (uV)
+     - 0.0255
+     - 0.0203
+     - 0.145
+     - 0.126
    * - Ron at 0.35, 0.6 and 0.85 V (ohm)
      - 84.8, 90.3, 96.0
      - 136.0, 148.6, 162.6
@@ -339,13 +356,13 @@ The parameters that the block decks gave:
    * - Δ (mV)
      - 0.573
      - 0.532
-     - 0.477
-     - 0.568
+     - 0.478
+     - 0.569
    * - sigma_s and sigma_h, estimates (uV)
-     - 113.7, 305.7
-     - 96.1, 256.0
-     - 125.1, 321.0
-     - 135.0, 377.1
+     - 113.5, 302.9
+     - 95.9, 253.7
+     - 124.9, 320.0
+     - 134.8, 377.2
 
 
 The transistor transient at 9.0625 MHz is not part of the bench. The mechanism of each corner is read from the
@@ -360,7 +377,7 @@ switch resistance and bends it over the input range, so the sampled level lags t
 depends on the level, and the model's tracking term makes a third harmonic of hundreds of microvolts.
 
 The fault is caught by a command of its own instead of a rerun of the model bench at every corner. signoff plants
-the patch in a copy, rebuilds the bootstrap's netlists, and runs
+the patch in a copy, rebuilds the bootstrap's netlists, and runs::
 
     signoff sim signoff/model_blocks/bedsha.toml model_blocks --corner slow_1p08V_125C --samples 0 -j 1
 
@@ -369,10 +386,12 @@ bedsha.model_bench --blocks``. It runs the gain, tracking and noise decks alone 
 model's SNDR from the terms they set (tracking, finite gain, trim and noise), with the staircase's terms left out.
 It reads the least SNDR of row sndr_model from the specification and exits non-zero, with a first line that
 ends "under the 58 dB of sndr_model", when the SNDR falls below it. The staircase's terms move the SNDR by less
-than 0.01 dB, since it is set by the noise estimates, and slow_1p08V_125C is the corner where the fault stays
-measurable: at slow_1p08V_m40C the switch stops tracking and the tracking deck stops the bench with an error.
+than 0.01 dB, since it is set by the noise estimates, The check runs at slow_1p08V_125C because, in an earlier
+run of the model bench with this patch, the switch stopped tracking at slow_1p08V_m40C and the bench stopped
+there with an error, which is no catch.
 
-The command was run on the working tree at commit COMMIT and on a copy with the patch applied:
+The command was run on the working tree at commit c35d909 and on a copy of it with the patch applied, one after
+the other:
 
 .. list-table::
    :header-rows: 1
@@ -382,22 +401,24 @@ The command was run on the working tree at commit COMMIT and on a copy with the 
      - clean
      - fault planted
    * - SNDR, model from the block decks (dB, at least 58)
-     - CLEAN_SNDR
-     - FAULT_SNDR (missed)
+     - 60.31
+     - 56.01 (missed)
    * - HD3 of tracking alone (uV)
-     - CLEAN_HD3
-     - FAULT_HD3
+     - 0.555
+     - 623.8
    * - Ron at 0.35, 0.6 and 0.85 V (ohm)
-     - CLEAN_RON
-     - FAULT_RON
+     - 153.3, 163.8, 175.0
+     - 524.5, 986.6, 2177.2
    * - exit status
      - 0
      - 1
    * - CPU of the ngspice runs (s)
-     - CLEAN_CPU
-     - FAULT_CPU
+     - 126
+     - 114
 
-The model bench itself at every corner, which the earlier model fault reran, took about 7,500 CPU seconds of CI.
+With signoff's own share, the two runs took 132 and 120 CPU seconds. signoff runs the command on a clean copy and
+on the patched one, so the fault costs about 4 CPU minutes, where the earlier model fault reran the model bench
+at every corner (about 7,500 CPU seconds in CI).
 
 Two other faults were tried before this one, each in a patched copy with ``signoff sim`` of the model bench. The
 op-amp's compensation capacitors at 0.62 of their area took the model's SNDR to 56.52 dB at fast_1p32V_125C, but

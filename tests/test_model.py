@@ -278,6 +278,14 @@ def test_floor_is_the_largest_floor_bin_beside_a_larger_spur():
     assert model_bench.floor_uv(sine(0.5) + floor_comb(0.2e-6), 7) == pytest.approx(0.2, rel=1e-6)
 
 
+def test_floor_takes_the_largest_bin_wherever_it_lies():
+    places = model_bench.floor_bins(64, 7)
+    low = floor_comb(0.1e-6, raised=[(places[0], 0.25e-6), (places[-1], 0.15e-6)])
+    high = floor_comb(0.1e-6, raised=[(places[0], 0.15e-6), (places[-1], 0.25e-6)])
+    for record in (low, high):
+        assert model_bench.floor_uv(sine(0.5) + record, 7) == pytest.approx(0.25, rel=1e-6)
+
+
 def test_floor_of_seeded_noise_stands_near_its_expected_size():
     # white noise of sigma puts 2 sigma / sqrt(count) rms in each bin's amplitude; the largest of 22 bins lies
     # within 1 and 3 times that
