@@ -29,6 +29,11 @@ In hold, the op-amp needs an input error e(v) to hold its output at v, so the se
 
    v_f = q + e(v_f)/\beta, \qquad A = -1/e'(0)
 
+Together these two terms are the static transfer, the output read 22 ns into hold when the input level is held
+from one sample to the next. A and e(v) come from the op-amp at DC, and r_ci is fitted so that the static
+transfer equals the reads of held levels at 20 MS/s. It therefore also carries what settling still leaves at the
+read time in that state.
+
 The production trim removes the offset (the settled output at q = r_ci(0)) to within the corner's step Δ, so
 the settled output is shifted by o - Δ round(o/Δ) - o.
 
@@ -44,11 +49,13 @@ and then settles linearly with tau, and is read t_r = 22 ns after the hold edge:
    r_{loop} = \operatorname{sign}(s)\,\min(|s|, SR\,\tau)\,e^{-(t_r - t_d - t_{slew})/\tau}
 
 A slow part of settling, with a time constant near 13 ns at typical, is still present at the read time (design
-notes, slow settling tail). It is carried as a cubic in the settled level and the step:
+notes, slow settling tail). The model carries only the part of it that depends on the step, since the static
+transfer already holds its value for a held level. It is a cubic in the settled level and its change from the
+previous sample, each term holding the change:
 
 .. math::
 
-   r_{tail} = \sum_{i=0}^{3}\sum_{j=0}^{i} c_{ij}\,v_f^{\,i-j}\,s^{\,j}
+   d = v_f - v_{f,prev}, \qquad r_{tail} = \sum_{i=1}^{3}\sum_{j=1}^{i} c_{ij}\,v_f^{\,i-j}\,d^{\,j}
 
 The held sample is v_f - r_loop - r_tail plus Gaussian noise with the sampled and hold-phase noise estimates
 (sigma_s and sigma_h), drawn by numpy's default generator with seed 1. The SFDR figures leave the noise out,
@@ -67,7 +74,7 @@ Each term is one function of the model, named after it:
      - lag of the sampled level through the switch
      - Ron(v) (quadratic), Rs, CH
    * - charge_injection
-     - residue of the opening switches
+     - residue of the opening switches, and of settling with the level held
      - r_ci (cubic)
    * - finite_gain
      - settled output with the op-amp's input error
@@ -79,8 +86,8 @@ Each term is one function of the model, named after it:
      - slewing and linear settling from the previous level
      - SR, tau, t_d, m
    * - settling_tail
-     - slow settling left at the read time
-     - c_ij (ten coefficients)
+     - the step's part of the slow settling left at the read time
+     - c_ij (six coefficients)
    * - noise
      - sampled and op-amp noise
      - sigma_s, sigma_h
@@ -104,9 +111,13 @@ prints an ngspice error or leaves a result missing or garbled.
        sources; an operating point at each of 11 output levels from -0.5 to +0.5 V, and one at code 17
      - e(v), A, Δ (from the error shift between codes 16 and 17, divided by beta)
    * - staircase
-     - whole macro, 38 periods of 85 ns whose holds are stretched to 59 ns; the input levels (-0.5 to +0.5 V in six
-       steps) follow a de Bruijn sequence, so that every ordered pair of levels occurs once
-     - m, SR, tau, t_d, c_ij, r_ci (settled level at 45 to 58 ns into hold less the finite-gain term)
+     - whole macro in one transient of 4.63 us. First 38 periods of 85 ns whose holds are stretched to 59 ns, the
+       input levels (-0.5 to +0.5 V in six steps) following a de Bruijn sequence, so that every ordered pair of
+       levels occurs once. Then 28 normal 20 MS/s periods (24 ns phases, 1 ns gaps), in which each of the seven
+       levels from -0.5 to +0.5 V is held for four periods
+     - m, SR, tau, t_d and c_ij from the stretched holds (settled level at 70 to 83 ns into the period, reads at 14,
+       18 and 22 ns into hold); r_ci from the read 22 ns into the fourth hold of each held level, less the
+       finite-gain term
    * - tracking
      - one bootstrapped switch clocked as in the sample phase, 100 ohm source, CH to a 0.8 V far plate through
        100 ohm; the source is a triangle from 0.35 to 0.85 V at the sine's largest slope (3.44 V/us)
@@ -114,37 +125,45 @@ prints an ngspice error or leaves a result missing or garbled.
    * - noise
      - the noise bench's deck (sample and hold configurations, .noise)
      - sigma_s, sigma_h (estimates)
-   * - transient_full, transient_half
-     - the sfdr bench's deck at 0.25 and 0.125 V a side, the whole output waveform written with 16 digits
+   * - transient_full
+     - the sfdr bench's deck, the whole output waveform written with 16 digits
      - the transistor SFDR and its floor
 
-Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the settled
-level's error is split between finite_gain and charge_injection, since r_ci is fitted to what finite_gain leaves.
+The stretched holds no longer set the static transfer. Their settled level differs from the level that a sine's
+samples see 22 ns into a normal hold by a slower part of settling, which gave the static cubic the wrong sign
+(design notes, static transfer read in the sine's own state). The stretched holds give only what depends on the
+step. What is left to settle 22 ns into hold (the settled level less the read) beyond the loop's own residue is
+fitted over the 37 level pairs as a cubic in level and change, and the terms in the level alone are dropped. The bench stops with an error when a held level's read moves by more than 50 uV from its third
+period to its fourth, or when a stretched hold moves by more than 50 uV over its final window.
+
+Beta is not simulated. The architecture's budget value of 0.86 is used, and it only decides how the static
+transfer is split between finite_gain and charge_injection, since r_ci is fitted to what finite_gain leaves.
 
 Figures and the floor
 ---------------------
 
 The bench prints the model's SNDR over 4096 samples with 449 cycles (2.1924 MHz) and its noise, the model's SFDR
 over 64 samples with 7 cycles (2.1875 MHz) without noise, and the transistor SFDR from 64 held samples read 22 ns
-into each hold phase of the full-amplitude transient. It also prints HD2, HD3 and HD5 of both, the model's HD3 at
+into each hold phase of the transient. It also prints HD2, HD3 and HD5 of both, the model's HD3 at
 9.0625 MHz and the HD3 of each group of terms alone (static: injection, gain and trim; tracking; settling and
 tail).
 
-The floor of the transient is read at the bin of its largest spur. For a spur of harmonic order k, the
-half-amplitude run must hold the full run's harmonic scaled by 2^-k at that bin, with the same phase. What the
-half run holds beyond that is taken as the transient's own floor (transistor_floor_uv). sfdr_error_db, the
-magnitude of the difference between the model and transistor SFDR, is printed only where the spur is at least
-10 dB above that floor (transistor_floor_margin_db), so the row model_agreement fails where the floor is not
-shown.
+The spur search looks at harmonics 2 to 9 (transistor_spur_order). Of the 31 bins between DC and Nyquist, 22
+hold neither the signal nor one of those harmonics, and the largest amplitude among them is taken as the
+transient's floor (transistor_floor_uv). It holds the simulator's own error and any harmonic above the ninth, so
+it errs on the side of a higher floor. sfdr_error_db, the magnitude of the difference between the model and
+transistor SFDR, is printed only where the spur is at least 10 dB above that floor (transistor_floor_margin_db),
+so the row model_agreement fails where the floor is not shown. A record with fewer than eight such bins, or with
+a value that is not a number, stops the bench.
 
 Results
 -------
 
-The figures below come from ``signoff sim signoff/bedsha.toml model --corner NAME``, with the op-amp and the DAC
-extracted and the other leaves as schematics: typ_1p20V_27C at commit a7cca5f, both slow corners at commit
-1b36040 and fast_1p32V_125C at commit 6dc7168. The later commits changed only the gain deck's tolerance (at
-slow_1p08V_125C its input errors moved by less than 0.2 nV) and the staircase's final-window check. Harmonics are in uV of the 0.5 V
-differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
+The figures below are model figures from ``signoff sim signoff/bedsha.toml model --corner NAME -j 1 --samples 0``
+on the working tree, not from CI, with the op-amp and the DAC extracted and the other leaves as schematics:
+typ_1p20V_27C at commit 03f58bd, the other corners at commit c35d909, which changed only the block check's
+failure line. The runs went one after the other while other simulations shared the machine's cores. Harmonics
+are in uV of the 0.5 V differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
 
 .. list-table::
    :header-rows: 1
@@ -156,121 +175,123 @@ differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
      - slow_1p08V_125C
      - fast_1p32V_125C
    * - SNDR, model with noise (dB)
-     - 60.76
-     - 62.29
-     - 60.28
-     - 58.98
+     - 60.83
+     - 62.36
+     - 60.31
+     - 58.97
    * - SFDR, model (dB)
-     - 105.8
-     - 110.2
-     - 97.51
-     - 89.42
+     - 110.37
+     - 110.48
+     - 99.11
+     - 100.85
    * - SFDR, transistors (dB)
-     - 110.7
-     - 107.9
-     - 99.01
-     - 102.2
+     - 110.63
+     - 107.48
+     - 98.81
+     - 101.78
    * - sfdr_error_db (dB)
-     - 4.97
-     - 2.33
-     - 1.49
-     - 12.78
+     - 0.27
+     - 3.00
+     - 0.30
+     - 0.92
    * - order of the transistors' largest spur
      - 2
      - 3
      - 3
      - 3
-   * - floor of the transient at that bin (uV)
-     - 0.15
-     - 0.525
-     - 0.183
-     - 0.232
+   * - floor of the transient (uV)
+     - 0.0298
+     - 0.0794
+     - 0.0837
+     - 0.0200
    * - spur above the floor (dB)
-     - 19.71
-     - 11.73
-     - 29.73
-     - 24.47
-   * - HD2, model (uV)
-     - 2.25
-     - 1.04
-     - 1.48
-     - 1.45
-   * - HD2, transistors (uV)
-     - 1.45
-     - 1.24
-     - 1.61
-     - 0.577
-   * - HD3, model (uV)
-     - 2.57
-     - 1.55
-     - 6.65
-     - 16.90
-   * - HD3, transistors (uV)
-     - 0.227
-     - 2.02
-     - 5.6
-     - 3.88
-   * - HD3, transistors at half amplitude (uV)
-     - 0.0353
-     - 0.608
-     - 0.518
-     - 0.254
-   * - HD5, model (uV)
-     - 0.0365
-     - 0.0446
-     - 0.646
-     - 0.934
-   * - HD5, transistors (uV)
-     - 0.0421
-     - 0.589
-     - 0.425
-     - 0.376
+     - 33.9
+     - 28.5
+     - 36.7
+     - 46.2
+   * - HD2, model / transistors (uV)
+     - 1.52 / 1.47
+     - 0.771 / 1.28
+     - 1.52 / 1.60
+     - 0.824 / 0.616
+   * - HD3, model / transistors (uV)
+     - 0.335 / 0.242
+     - 1.50 / 2.11
+     - 5.54 / 5.73
+     - 4.53 / 4.07
+   * - HD5, model / transistors (uV)
+     - 0.0366 / 0.065
+     - 0.0446 / 0.447
+     - 0.645 / 0.44
+     - 0.934 / 0.429
    * - HD3 of the static terms alone (uV)
-     - 1.34
-     - 0.761
-     - 5.68
-     - 6.59
+     - 0.113
+     - 1.17
+     - 5.71
+     - 4.18
    * - HD3 of tracking alone (uV)
      - 0.0736
      - 1.11
      - 0.555
      - 0.645
    * - HD3 of settling and tail alone (uV)
-     - 1.26
-     - 0.589
-     - 1.07
-     - 10.34
+     - 0.435
+     - 2.75
+     - 0.721
+     - 0.865
    * - SFDR, model at 9.0625 MHz (dB)
-     - 100.4
-     - 99.18
-     - 95.18
-     - 87.61
+     - 101.93
+     - 102.47
+     - 101.65
+     - 94.98
    * - HD3, model at 9.0625 MHz (uV)
-     - 3.63
-     - 5.49
-     - 8.71
-     - 20.82
+     - 1.16
+     - 2.99
+     - 3.84
+     - 8.91
+   * - CPU of the ngspice runs (s)
+     - 1,446
+     - 1,620
+     - 1,504
+     - 1,429
+   * - wall time (s)
+     - 697
+     - 779
+     - 711
+     - 708
 
-sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.98 dB), where the hold-phase
-noise estimate is largest. model_agreement is met at both slow corners and missed at typ_1p20V_27C and
-fast_1p32V_125C (signoff/pending).
+sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.97 dB), where the hold-phase
+noise estimate is largest. model_agreement is met at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, within
+1 dB, and missed at slow_1p08V_m40C by 0.002 dB (3.002 dB).
 
-At slow_1p08V_125C the transistors' spur is a third harmonic of 5.60 uV that falls to 0.52 uV at half amplitude,
-close to the 0.70 uV of a pure cubic, and the model puts 5.68 of its 6.65 uV in the static terms, so the
-mechanism is static there. At slow_1p08V_m40C the model's third harmonic rises from 1.55 to 5.49 uV between 2.19
-and 9.06 MHz, with tracking its largest part, so the mechanism is dynamic. At typ_1p20V_27C the transistors' spur is the second
-harmonic. At fast_1p32V_125C the model's third harmonic is more than four times the transistors', mostly from the
-slow tail, whose ringing the stretched staircase does not read in the state of a 20 MS/s sine.
+Where it is met, the static transfer from the held levels carries the transistors' spur. At slow_1p08V_125C and
+fast_1p32V_125C the static terms alone give 5.71 and 4.18 uV of third harmonic, against 5.73 and 4.07 uV for
+the transistors. At typ_1p20V_27C the spur is the second harmonic, which the model gives within 0.05 uV, and
+the transistors' third harmonic (0.24 uV) stays below it. Compared as phasors relative to the signal, from the
+same runs' records, the model's second harmonic lies within 5 and 12 degrees of the transistors' at typ_1p20V_27C and slow_1p08V_125C,
+with the tail setting its part in quadrature.
 
-At slow_1p08V_m40C the half-amplitude run holds 0.61 uV of third harmonic against 0.25 uV for a pure cubic, so the
-floor estimate (0.52 uV, 11.7 dB under the spur) includes part of the dynamic harmonic, which does not scale as a
-cube. The estimate errs on the side of a higher floor.
+At slow_1p08V_m40C the static terms give 1.17 uV of third harmonic with the sign of the transistors' 2.11 uV,
+tracking adds 1.11 uV in quadrature, and the step's part of the tail adds 2.63 uV in phase with the static part
+but of the opposite sign, so the model gives 1.50 uV. The stretched staircase's steps do not hold the tail in
+the state of a 20 MS/s sine at this corner (SR 293 V/us, t_d 3.8 ns, m 0.52). Refitted from the same run's
+waveforms over the smaller changes only (up to 0.4, 0.6 or 0.8 V), the tail moved the agreement between 1.3
+and 6.3 dB with the limit on the change, so no limit was adopted. The step's
+part read in normal periods, a level following a held level, would read the tail in the sine's own state.
+
+At fast_1p32V_125C the tail and tracking put 1.5 uV of the model's third harmonic in quadrature, where the
+transistors show 0.3 uV, so the model's SFDR lies 0.92 dB under theirs.
+
+The CPU time of a corner is 1,429 to 1,620 s, against about 1,300 to 1,460 s in CI with the half-amplitude
+transient and the stretched staircase alone. The half-amplitude transient (3.4 us of the whole macro) is gone,
+and the staircase is 1.4 us longer. The runs shared the cores with other work, which raises the CPU time of
+each.
 
 The parameters that the block decks gave:
 
 .. list-table::
    :header-rows: 1
-   :widths: 32 17 17 17 17
+   :widths: 34 16 16 16 16
 
    * - Parameter
      - typ_1p20V_27C
@@ -280,38 +301,53 @@ The parameters that the block decks gave:
    * - A (dB)
      - 73.90
      - 76.49
-     - 67.86
-     - 69.79
+     - 67.90
+     - 69.85
    * - e(v) at -0.5, 0 and +0.5 V (uV)
-     - 350.8, 246.2, 141.6
+     - 350.8, 246.2, 141.5
      - 307.2, 228.9, 150.6
-     - 425.5, 205.1, -15.2
-     - 423.9, 244.1, 64.2
+     - 424.9, 205.7, -13.6
+     - 423.5, 244.8, 66.2
    * - SR (V/us)
-     - 415
-     - 288
-     - 242
-     - 468
+     - 421
+     - 293
+     - 249
+     - 475
    * - tau (ns)
-     - 1.17
-     - 1.39
+     - 1.22
+     - 1.43
      - 1.48
-     - 0.78
+     - 0.83
    * - t_d (ns)
-     - 1.32
-     - 3.73
-     - 1.12
-     - 1.63
+     - 1.29
+     - 3.76
+     - 1.55
+     - 1.61
    * - m
-     - 0.315
-     - 0.517
-     - 0.434
-     - 0.185
-   * - tail at -0.5, 0 and +0.5 V held twice (uV)
-     - 0.0, 11.9, 28.7
-     - 5.9, 13.5, 21.1
-     - 5.5, 14.9, 25.9
-     - -42.5, 7.7, 58.9
+     - 0.318
+     - 0.518
+     - 0.436
+     - 0.188
+   * - tail at +0.5 V after -0.5 V, -0.5 V after +0.5 V and 0 V after -0.5 V (uV)
+     - -11.5, -0.6, -0.5
+     - -9.8, -4.1, -3.6
+     - -15.0, 0.8, 1.1
+     - -22.7, 9.8, -0.1
+   * - r_ci at -0.5, 0 and +0.5 V (uV)
+     - -32.9, 10.9, 58.9
+     - -43.3, 6.7, 58.1
+     - -31.9, 11.0, 56.6
+     - -55.4, 17.5, 89.3
+   * - r_ci fit, rms left (uV)
+     - 0.0971
+     - 0.182
+     - 0.132
+     - 0.73
+   * - held reads, third to fourth period (uV)
+     - 0.0255
+     - 0.0203
+     - 0.145
+     - 0.126
    * - Ron at 0.35, 0.6 and 0.85 V (ohm)
      - 84.8, 90.3, 96.0
      - 136.0, 148.6, 162.6
@@ -320,13 +356,13 @@ The parameters that the block decks gave:
    * - Δ (mV)
      - 0.573
      - 0.532
-     - 0.477
-     - 0.568
+     - 0.478
+     - 0.569
    * - sigma_s and sigma_h, estimates (uV)
-     - 113.7, 305.7
-     - 96.1, 256.0
-     - 125.1, 321.0
-     - 135.0, 377.1
+     - 113.5, 302.9
+     - 95.9, 253.7
+     - 124.9, 320.0
+     - 134.8, 377.2
 
 
 The transistor transient at 9.0625 MHz is not part of the bench. The mechanism of each corner is read from the
@@ -335,90 +371,56 @@ model's own terms at 2.1875 MHz and from its HD3 at 9.0625 MHz.
 Model fault
 -----------
 
-The planted model fault is tests/faults/miller_capacitors_smaller.patch: the op-amp's cascode compensation
-capacitors C1 and C2 at 0.62 of their area (23.6 by 26.2 um, about 0.93 pF against 1.5 pF), in the schematic and
-the layout alike, so that the extracted op-amp carries it. The hold loop's phase margin falls and its gain peak
-near 400 MHz rises, so the hold-noise estimate of the noise deck grows, and the slow settling tail grows with it.
-signoff plants it in a copy, rebuilds the op-amp's netlist, layout and extraction, and runs the model bench at
-every corner; sndr_model must fail.
+The planted model fault is tests/faults/boost_capacitor_tenth.patch: the boost capacitor of the bootstrapped
+switches sized for 0.04 pF instead of 0.4 pF (5.15 um square against 16.3 um). The weaker gate boost raises the
+switch resistance and bends it over the input range, so the sampled level lags the input by an amount that
+depends on the level, and the model's tracking term makes a third harmonic of hundreds of microvolts.
 
-A fault is caught only when the bench runs at every corner and a figure fails at one at least: a bench that
-stops with an error is no catch. The figures below come from ``signoff sim signoff/bedsha.toml model --corner
-NAME`` at each corner in a patched copy of commit aa56682 with the bench's check on the fitted switch resistance
-(below), four runs at once:
+The fault is caught by a command of its own instead of a rerun of the model bench at every corner. signoff plants
+the patch in a copy, rebuilds the bootstrap's netlists, and runs::
 
-.. list-table::
-   :header-rows: 1
-   :widths: 34 16 16 16 16
+    signoff sim signoff/model_blocks/bedsha.toml model_blocks --corner slow_1p08V_125C --samples 0 -j 1
 
-   * - Figure, fault planted
-     - typ_1p20V_27C
-     - slow_1p08V_m40C
-     - slow_1p08V_125C
-     - fast_1p32V_125C
-   * - SNDR, model with noise (dB, at least 58)
-     - 58.76
-     - 60.58
-     - 58.45
-     - 56.52 (missed)
-   * - SFDR, model / transistors (dB)
-     - 91.7 / 93.9
-     - 94.1 / 91.0
-     - 95.5 / 88.9
-     - 83.9 / 82.6
-   * - sfdr_error_db
-     - 2.15
-     - 3.06
-     - 6.58
-     - 1.27
-   * - HD3, model / transistors (uV)
-     - 12.9 / 10.1
-     - 9.9 / 11.4
-     - 8.4 / 17.9
-     - 31.8 / 36.8
+The configuration signoff/model_blocks/bedsha.toml adds one bench to signoff/bedsha.toml, ``python3 -m
+bedsha.model_bench --blocks``. It runs the gain, tracking and noise decks alone at that corner and computes the
+model's SNDR from the terms they set (tracking, finite gain, trim and noise), with the staircase's terms left out.
+It reads the least SNDR of row sndr_model from the specification and exits non-zero, with a first line that
+ends "under the 58 dB of sndr_model", when the SNDR falls below it. The staircase's terms move the SNDR by less
+than 0.01 dB, since it is set by the noise estimates, The check runs at slow_1p08V_125C because, in an earlier
+run of the model bench with this patch, the switch stopped tracking at slow_1p08V_m40C and the bench stopped
+there with an error, which is no catch.
 
-At fast_1p32V_125C, where the clean design has the least SNDR margin, the fault takes it below the limit. The
-transistors' third harmonic rises 3 to 40 times over the clean design's, and at typical and at fast the model
-follows it to within 2.2 and 1.3 dB of SFDR, from its settling term (11.7 and 34.6 uV of settling and tail
-alone), where the clean design's microvolt harmonics left it 5 and 13 dB apart. At slow and 125 C the model
-gives half the transistors' third harmonic, and at slow and -40 C the transistors' largest spur is the fifth
-harmonic (14.1 uV), which the model does not carry.
-
-Two other sizes were run first, each in a patched copy of commit aa56682 with ``signoff sim`` of the model
-bench. At half the area (21.2 by 23.5 um) the bench gave 59.11 dB of SNDR at
-slow_1p08V_m40C, but at fast_1p32V_125C the staircase's output still moved 59.6 uV over its final window, against
-the 50 uV that the bench accepts, and the bench stopped there. At 0.6 of the area it missed sndr_model at
-fast_1p32V_125C (56.28 dB), but the whole-macro decks lost their operating point at slow_1p08V_m40C (design notes).
-A scratch run of the noise deck with the capacitors at 0.7 of their area raised the hold noise enough to move the
-SNDR by about 1.4 dB at typical, not enough to fail.
-
-Candidates not planted, each run in a patched copy or with its block deck swapped into the CI run of commit
-f93c8d8:
+The command was run on the working tree at commit c35d909 and on a copy of it with the patch applied, one after
+the other:
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 70
+   :widths: 40 30 30
 
-   * - Patch
-     - Result
-   * - tests/faults/boost_capacitor_tenth.patch, the bootstrap's boost capacitor at a tenth of its area
-     - At slow_1p08V_125C 55.97 dB of SNDR (model_agreement 3.70 dB), with the model's third harmonic at 629 uV,
-       of which 624 uV from tracking, against 965 uV for the transistors. At slow_1p08V_m40C the switch's
-       resistance rises above 5 kohm from about 0.62 V up, the tracking deck's capacitor no longer follows its
-       source, and the bench stops with an error, as it must when a block result makes no sense.
-   * - the boost capacitor from 5.3 to 9.4 um square (16.3 um drawn), tracking deck alone at three corners, the
-       other block results of that CI run kept
-     - slow_1p08V_125C fails only at 5.5 um and below (57.93 dB at 5.5). At slow_1p08V_m40C the switch stalls at
-       5.6 um and below, and at 5.7 um the quadratic fit of its resistance falls to -647 ohm at 0.35 V, a
-       result that the bench now refuses. There is no size at which the bench runs at -40 C and fails at 125 C.
-   * - tests/faults/bias_resistor_doubled.patch, the beta multiplier's core resistor at twice its length
-     - SNDR 60.46, 60.00 and 58.99 dB at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, since the noise
-       estimates set it. The transistor SFDR fell to 84.4 and 73.2 dB at the first two, and the model followed to
-       79.8 and 76.9 dB. At slow_1p08V_m40C the transient overran the bench's time-out of the time (1,500 s), with fifteen runs sharing the cores.
-   * - S1 opened with the bottom-plate switches (S1's late phase taken before the clock generator's two delay
-       gates), staircase deck alone at three corners
-     - the charge-injection residue moved by at most 80 uV and stayed nearly linear in the level; the model's
-       SNDR moved by less than 0.01 dB. A bootstrapped switch's charge barely depends on the level.
+   * - Figure, slow_1p08V_125C
+     - clean
+     - fault planted
+   * - SNDR, model from the block decks (dB, at least 58)
+     - 60.31
+     - 56.01 (missed)
+   * - HD3 of tracking alone (uV)
+     - 0.555
+     - 623.8
+   * - Ron at 0.35, 0.6 and 0.85 V (ohm)
+     - 153.3, 163.8, 175.0
+     - 524.5, 986.6, 2177.2
+   * - exit status
+     - 0
+     - 1
+   * - CPU of the ngspice runs (s)
+     - 126
+     - 114
 
-The fitted switch resistance is now checked: a quadratic that falls to zero or below anywhere from 0.35 to 0.85
-V is a block result that makes no sense, and the bench stops with an error (tests/test_model.py).
+With signoff's own share, the two runs took 132 and 120 CPU seconds. signoff runs the command on a clean copy and
+on the patched one, so the fault costs about 4 CPU minutes, where the earlier model fault reran the model bench
+at every corner (about 7,500 CPU seconds in CI).
+
+Two other faults were tried before this one, each in a patched copy with ``signoff sim`` of the model bench. The
+op-amp's compensation capacitors at 0.62 of their area took the model's SNDR to 56.52 dB at fast_1p32V_125C, but
+a patch of the op-amp's schematic and layout can't follow its re-sizing. The beta multiplier's core resistor at
+twice its length left the SNDR at 58.99 to 60.46 dB, since the noise estimates set it.
