@@ -243,7 +243,8 @@ The Python model (bedsha/model.py, doc/model.rst) computes each held sample from
 instant with one function for each error term: bootstrap tracking, charge injection, finite gain with its
 variation over the swing, trim quantization, settling from the previous level (slewing, then linear) with its
 slow tail, and the noise estimates as seeded Gaussian samples. The model bench takes every parameter from block
-simulations at the same corner and runs its own whole-macro transient, at full and half amplitude, to compare.
+simulations at the same corner, takes its static transfer from levels held over normal 20 MS/s holds, and runs
+its own full-amplitude whole-macro transient to compare, whose non-harmonic bins give the transient's floor.
 
 The figures come from the model bench in the CI run of commit d054eda.
 
@@ -307,8 +308,10 @@ Drawn blocks and area
 ---------------------
 
 The op-amp and the trim DAC are drawn by Magic Tcl scripts that place the kit's own device generators
-(layout/), with common-centroid input pair, CMFB pairs and DAC cells. Each passes DRC, LVS and extraction in its
-own configuration. The other leaves and the top level are not drawn yet.
+(layout/), with common-centroid input pair, CMFB pairs and DAC cells. The op-amp is drawn as two mirror-image
+halves about one vertical axis, with its common-centroid pairs on the axis, and each of its differential net
+pairs (fold, o1, the compensation nodes, out, in) matches within 2% in extracted capacitance (make merged). Each
+passes DRC, LVS and extraction in its own configuration. The other leaves and the top level are not drawn yet.
 
 .. list-table::
    :header-rows: 1
@@ -318,7 +321,7 @@ own configuration. The other leaves and the top level are not drawn yet.
      - Area (um2)
      - Source
    * - bedsha_opamp
-     - 8950.8
+     - 23167
      - drawn, its configuration's area figure
    * - bedsha_trimdac
      - 2459.2
@@ -333,9 +336,10 @@ own configuration. The other leaves and the top level are not drawn yet.
      - 30000
      - the plan's 200 by 150 um, not drawn
 
-The drawn blocks and the capacitor plates alone take 15,529 um2. The switches, the bias, the clock generator, the
-mode gates and the wiring of the top level are not drawn, so the macro's area is the plan's outline until they
-are.
+The drawn blocks and the capacitor plates alone take 29,746 um2, nearly all of the plan's outline, because the
+re-balanced op-amp (117 by 198 um) is 2.6 times the area of the op-amp before it. The switches, the bias, the
+clock generator, the mode gates and the wiring of the top level are not drawn, so the macro will not fit the
+plan's 200 by 150 um without a more compact op-amp (signoff/pending, area).
 
 .. image:: bedsha_opamp_layout.png
    :width: 60%

@@ -252,6 +252,113 @@ Trim read failing at slow process and -40 C
    at 125 C. At fast_1p32V_125C the 20 samples were left at 0.42, 0.72 and 1.25 mV. The rows judge typical process
    only, as the specification trims there.
 
+Re-balanced first stage
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The third cut of the op-amp re-balances the first stage for the trimmed offset at 125 C, the gain margin and the
+noise, and is drawn as mirror halves. The entries above describe the cuts before it.
+
+Folding sources split (F1)
+   The trimmed offset at 125 C came from the 2 nm length mismatch that the kit draws once a device, on the 0.5u
+   folding sources M5/M6 that carried all of the folding current. The sources are now split into a fixed share
+   M5a/M6a (220u by 2u, gate vbf from the reference through Mb21, Mb21c and the diode Mb22, about two thirds of
+   the current) and a CMFB1 share M5/M6 (70u by 1u, about a third). A DC run with 2 nm more length on one device of
+   each pair (scratch op points of the hold loop at typical process and 1.2 V, schematic) gave the output offset
+   change below, in mV. The folding sources' drift from 27 to 125 C fell from 0.331 to 0.079 and 0.075 mV, 0.109 mV
+   for the two shares together, so the input pair (0.128) and the sinks (0.080) now set it.
+
+   ===========================  ==========  =========  ==========  =========  ==========  =========
+   pair                         before      before     before      after      after       after
+                                -40 C       27 C       125 C       -40 C      27 C        125 C
+   ===========================  ==========  =========  ==========  =========  ==========  =========
+   M1/M2 input pair             0.074       0.009      -0.115      0.077      0.010       -0.118
+   M5/M6 sources (CMFB1 share)  0.265       0.413      0.744       0.085      0.119       0.198
+   M5a/M6a sources (fixed)      none        none       none        0.096      0.129       0.204
+   M3/M4 PMOS cascodes          0.005       0.011      0.025       0.008      0.015       0.039
+   M7/M8 NMOS cascodes          0.006       0.005      0.001       0.008      0.005       -0.002
+   M9/M10 sinks                 -0.004      -0.045     -0.134      -0.046     -0.082      -0.162
+   M11/M12 second stage         0.000       0.001      0.002       0.000      0.001       0.003
+   M13/M14 second-stage loads   -0.001      -0.001     -0.004      -0.001     -0.002      -0.006
+   ===========================  ==========  =========  ==========  =========  ==========  =========
+
+   Over the 20 fixed-seed samples of the trim bench at typical (signoff sim of trim, extracted op-amp and DAC)
+   the worst trimmed offset is now 0.559 mV at -40 C, 0.384 mV at 27 C and 0.802 mV at 125 C, against 1.54 mV
+   at 125 C before, and the worst pre-trim offset 3.32 mV.
+
+Mirror ratios of the split sources
+   The CMFB1 share must carry exactly the folding current that the fixed share, the input pair and the sinks leave,
+   and the deep-triode sense gives only about 2% of its current per 10 mV of first-stage common mode. The first
+   split put the first-stage common mode 39 mV high at typical and 77 mV high at slow and -40 C, with the
+   second-stage current at 1.4 and 2.4 times its design value. The needed share varied from 28 to 34% of the
+   source current over the corners, mostly because the sinks' mirror ratio moved from 9.6 to 10.6 with finger
+   widths of 9 and 7 um. With equal finger widths in each mirror (sinks 7 um, fixed sources 10 um), a replica of
+   the NMOS cascode over the sinks' diode (Mb23c at vbcn) and the CMFB1 load M20 at 1u like M5, the needed share
+   stayed within 2.87 to 2.96 times the CMFB1 reference current. The residue is 23 to 55 mV over the four corners
+   on the drawn op-amp (first_stage_cm_residue_mv of the loop bench) and spreads 12 to 20 mV sigma over 20
+   samples, so the second-stage current varies from part to part. The phase margin held at 58.0 degrees or more
+   at fast_1p32V_125C over those samples, and the supply power at fast_1p32V_125C rose to 4.78 mW (a stretch row).
+
+Gain margin (F3)
+   With the drift removed at its cause, the NMOS cascode current could rise. Three sizings were recorded (scratch
+   AC runs of the hold loop on the schematic, then the loop bench on the extracted op-amp):
+
+   1. Sinks at 1.75 times the current (M9/M10 77u by 2u, M7/M8 320u): 9.84 to 11.95 dB, but the crossover at
+      slow_1p08V_125C fell to 107 MHz and the phase margin at fast_1p32V_125C to 57 degrees, because the wider
+      cascodes and sinks load the compensation nodes and the fold nodes.
+   2. Sinks at 2.3 times (M9/M10 252u): 10.3 to 12.2 dB with gm7/gm1 of 3.0 to 3.3, but the phase margin at fast
+      fell to 53 degrees.
+   3. The landed sizing, sinks at 1.75 times with M7/M8 kept at 200u, the PMOS cascodes at 150u and the second
+      stage at 1.4 times: 10.0 to 11.7 dB on the schematic, and 9.77, 9.96, 11.07 and 9.57 dB on the extracted
+      op-amp of the track-assigning layout (signoff sim of loop, typ, slow -40 C, slow 125 C, fast), with gm7/gm1
+      of 2.69 to 2.85 (3.1 to 3.3 times beta gm1 with the budget's beta). On the mirrored layout it gave 10.16,
+      10.29, 11.49 and 9.995 dB, and with the Miller capacitors at 30 by 32.3 um instead of 32 um, 10.21, 10.32,
+      11.54 and 10.05 dB, with the crossover at slow_1p08V_125C at 111.5 MHz against 110.
+
+   The loop gain does not flatten into a shelf at 20 log(gm7 / beta gm1): near the -180 degree crossing (about
+   500 MHz at fast) it still falls at about 8 dB an octave, and the crossing is set by the fold and compensation
+   nodes' poles, which grow with every device added to raise gm7. The row is met with 0.05 dB to spare at fast,
+   and the crossover row with 1.5 MHz at slow and 125 C, so Cc has no room left either way.
+
+Compensation switched by the mode (F7)
+   A third of each Miller capacitor was put behind an NMOS switch that mode40 opens (C1s, Mcs1). In scratch AC runs
+   of the 40 MS/s hold loop on the schematic it raised the crossover at slow and -40 C from 124 to 176 MHz, but the
+   phase margin fell to 45.6 to 56.1 degrees against the 60 degrees that the 40 MS/s phase-margin row holds, so the
+   split was not kept. With the re-balanced first stage the 40 MS/s gain margin is 11.1 to 12.6 dB on the
+   extracted op-amp.
+
+Second-stage CMFB integrator at 125 C (F8)
+   The output common mode sat 4 to 5 mV low at 125 C on the nominal part, because the integrator's mirror diode
+   Mt25 ran at 0.125 V, under 4 Ut at 125 C, so its current fell about 2% against Mt26 at 0.17 V. The mirror is now
+   2u by 16u (W/L 1/8 at the same area), which holds the diode at 0.23 V at fast_1p32V_125C, and the nominal error
+   is 0.80 to 1.52 mV at the four corners (loop bench, drawn op-amp). A larger pair and mirror (32u by 4u, 3u by 24u)
+   also cut the spread, but the mirror's gate load put a sharp pole pair near 500 kHz into the first-stage CM loop
+   (its phase swung 175 degrees between two points of the sweep) and the PMOS pair's load on the sense divider took
+   the second-stage CMFB to 56 degrees, so the pair stays 16u by 2u. Over 20 samples at each of the four corners the
+   output common mode is at most 5.79 mV from 0.6 V, with a spread of 1.73 to 2.04 mV sigma against the 1.2 mV
+   aimed at.
+
+Operating point of the whole-macro decks (F9)
+   A failed operating point becomes a transient one silently. The function, settle, sfdr, sfdr_high, settle40 and
+   sfdr40 decks now take their start from a transient operating point (optran: sources ramped over 1 us with the
+   phases held, then held to 3 us) at every corner, and stop with an error unless, at 47 ns (22.5 ns in the
+   40 MS/s decks), the reference's degeneration resistor carries at least 50 mV and the output common mode lies
+   within 40 mV of 0.6 V. The first threshold of 10 mV failed a good start at slow and -40 C (0.589 V at 47 ns),
+   while the latched state sits about 150 mV low. The power and trim decks and the model bench's own decks still
+   use ngspice's operating-point search.
+
+Hold noise (F2)
+   The noise bench now prints the hold noise by device group, integrated from the spectrum's per-device densities,
+   since ngspice's own per-device integrals are wrong for the kit's OSDI devices. On the re-balanced op-amp the
+   hold noise is 307.8 uV at typical, 325.6 uV at slow_1p08V_125C and 386.3 uV at fast_1p32V_125C (.noise
+   estimates, drawn op-amp of the track-assigning layout), against 302.9 to 377.2 uV before. At slow and 125 C the
+   folding sources give 179 uV, the second stage 158, the sinks 148, the cascodes 116, the input pair 91, S3 50 and
+   the DAC 35 uV. The gain margin cut the peak above the crossover, but the sinks and sources now carry 1.75 times
+   the cascode current at an overdrive that the 1.08 V stack limits to about 0.2 and 0.27 V, so gm5/gm1 and gm9/gm1
+   are 1.75 to 1.89 instead of the 1.2 aimed at. Two more sizings were run (scratch .noise of the hold loop,
+   schematic, typical and fast): Cc 20% larger gave 286 and 354 uV but a crossover of 96 MHz at slow and 125 C, and
+   the second stage at its old current gave 295 and 370 uV but lost the 40 MS/s phase margin. The hold_noise row
+   (245 uV) is open in signoff/pending.
+
 40 MS/s mode
 ------------
 

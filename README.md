@@ -36,7 +36,7 @@ left plate to the output on its own side, and the op-amp holds the sampled value
 |---|---|---|
 | bedsha_bootstrap | xschem/bedsha_bootstrap.sch | bootstrapped NMOS switch with a 0.4 pF boost capacitor and a cascode keeper (S1 and S3) |
 | bedsha_bottomplate | xschem/bedsha_bottomplate.sch | PMOS switches S2, S2' and Seq |
-| bedsha_opamp | xschem/bedsha_opamp.sch | folded-cascode first stage with deep-triode CMFB and slew clamps, NMOS common-source second stage with its own CMFB, Miller capacitors |
+| bedsha_opamp | xschem/bedsha_opamp.sch | folded-cascode first stage whose folding sources are a fixed 2 um share and a CMFB1-controlled share, deep-triode CMFB and slew clamps, NMOS common-source second stage with its own CMFB, Miller capacitors; drawn as mirror halves (layout/bedsha_opamp.tcl) |
 | bedsha_trimdac | xschem/bedsha_trimdac.sch | 5-bit binary-weighted DAC of replica pairs whose current tracks the input pair's gm |
 | bedsha_bias | xschem/bedsha_bias.sch | beta-multiplier current reference with start-up |
 | bedsha_clkgen | xschem/bedsha_clkgen.sch | kit standard cells that derive the switch phases |
@@ -162,7 +162,7 @@ layout, in build/.
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
 | startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
-| model | block decks for the model's parameters (bedsha/model_bench.py), the model, and the sfdr deck at full and half amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor, sfdr_error_db |
+| model | block decks for the model's parameters (bedsha/model_bench.py), a staircase deck whose levels are also held over normal 20 MS/s holds for the static transfer, the model, and the sfdr deck at full amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor from its non-harmonic bins, sfdr_error_db |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
 | noise | sample configuration (S1, S2, Seq closed) and hold configuration side by side, .noise integrated from fs/4096 to 100 GHz; estimates, since ngspice has no periodic noise analysis | sampled_noise_p_uv, sampled_noise_n_uv, sampled_noise_diff_uv, hold_noise_uv, total_noise_uv, rppd_noise_ratio; the hold noise by device group (hold_noise_GROUP_uv), integrated from the per-device densities |
 | dac_steps | whole macro in the hold configuration, all 32 codes stepped by alterparam at one operating point each | dac_min_step_lsb, dac_max_step_lsb |
