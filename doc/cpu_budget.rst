@@ -3,160 +3,122 @@ CPU budget
 
 CI runs on 8 cores and must end within 30 minutes, which allows 240 CPU-minutes in all. Every ngspice run is
 single-threaded, and the three configurations run side by side (make signoff), so the cores stay busy until the
-last long transient ends. Within a configuration signoff starts the benches in the order of the file, so the
-longest are listed first.
+last long transient ends.
 
 Budget by configuration
 -----------------------
 
-The seconds per run are CPU seconds of one run alone on an idle machine, from the timed ``signoff sim`` runs
-below. In CI the runs share the cores and each takes longer in wall time.
+The seconds below are the wall seconds of each run in the clean-clone CI run of commit 3741cec, read from the run
+folders, with eight or more ngspice processes sharing the eight cores, so each reads higher than it would alone.
+The three configurations run side by side (make signoff). Within a configuration signoff starts its runs in the
+order of the specification's rows, the locked file first, and the bench order in the configuration plays no part.
+The project's own rows are listed longest first, but the model bench's four corners sit behind 49 runs of the
+locked rows before them, and each takes three cores while signoff counts it as one.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 22 10 12 12
+   :widths: 16 44 10 14 14
 
    * - Configuration
      - Bench
      - Runs
-     - s a run
-     - CPU s
+     - Wall s a run
+     - Wall s
    * - bedsha
-     - model (block decks and two sfdr transients a corner)
+     - model (block decks, staircase and one sfdr transient a corner)
      - 4
-     - 1370
-     - 5500
+     - 1281
+     - 5124
+   * - bedsha
+     - sfdr
+     - 4
+     - 863
+     - 3450
+   * - bedsha
+     - sfdr_high
+     - 4
+     - 834
+     - 3337
+   * - bedsha
+     - sfdr40, with the 40 MS/s power
+     - 4
+     - 665
+     - 2662
    * - bedsha
      - trim (20 samples, -40, 27 and 125 C)
-     - 86
-     - 11
-     - 950
-   * - bedsha
-     - sfdr and sfdr_high
-     - 8
-     - 500
-     - 4000
+     - 20
+     - 98
+     - 1968
    * - bedsha
      - startup
      - 4
-     - 190
-     - 760
-   * - bedsha
-     - power
-     - 4
-     - 107
-     - 430
+     - 483
+     - 1931
    * - bedsha
      - settle, settling_previous_level
      - 8
-     - 50
-     - 400
+     - 208
+     - 1662
+   * - bedsha
+     - power
+     - 4
+     - 241
+     - 963
    * - bedsha
      - function
      - 4
-     - 53
-     - 210
-   * - bedsha
-     - loop (4 corners, 20 samples), cmloop, dac_steps (20 samples)
-     - 48
-     - 5
-     - 250
-   * - bedsha
-     - fault opamp_inputs_crossed (function_typical)
-     - 1
-     - 53
-     - 53
-   * - bedsha
-     - flow (trim register, one thread)
-     - 1
-     - 56
-     - 56
-   * - bedsha
-     - logic, and the fault fuse_code_not_reloaded (logic_bench)
-     - 2
-     - 1
-     - 2
-   * - bedsha_opamp
-     - loop, and its layout fault (LVS)
-     - 4
-     - 13
-     - 60
-   * - bedsha_trimdac
-     - trim at 27 C (20 samples)
-     - 41
-     - 11
-     - 450
-   * - bedsha
-     - sfdr40, with the 40 MS/s power (typ, slow -40 C, fast)
-     - 3
-     - 365
-     - 1100
+     - 231
+     - 923
    * - bedsha
      - settle40
      - 4
-     - 82
-     - 330
+     - 112
+     - 447
+   * - bedsha
+     - noise
+     - 4
+     - 101
+     - 404
    * - bedsha
      - trim40 (nominal part)
      - 1
-     - 137
-     - 140
+     - 269
+     - 269
    * - bedsha
-     - loop40, cmloop40
-     - 8
-     - 10
-     - 80
-   * - all
-     - make netlists, leaves, layout and merged; unit tests; kit rules
-     -
-     -
-     - 120
+     - loop (4 corners, 20 samples each), cmloop, loop40, cmloop40, dac_steps (20 samples)
+     - 116
+     - about 5
+     - about 700
+   * - bedsha
+     - flow and logic
+     - 2
+     - 
+     - 83
+   * - bedsha
+     - three faults (function_typical patched at four corners, logic, the model's block decks twice)
+     - 
+     - 
+     - 173
+   * - bedsha_opamp
+     - loop at four corners on the extracted op-amp, DRC, LVS and the layout fault
+     - 
+     - 
+     - about 350
+   * - bedsha_trimdac
+     - trim at 27 C (20 samples) on the extracted DAC, DRC and LVS
+     - 
+     - 
+     - about 400
 
-The total is about 9,350 CPU seconds (156 CPU-minutes). The sfdr transients are half of it, and one of them,
-at about 8 minutes, is the shortest time that CI can take. The 40 MS/s benches add about 1,650 CPU seconds, a
-tenth over the 1,500 planned for them, and no run longer than the sfdr runs. Their seconds come from single
-``signoff sim`` runs with ``-j 1`` on the shared machine, so they may read a little high (sfdr40: 367, 416 and
-322 s at typical, slow and -40 C, and fast). The 20 MS/s whole-macro decks also carry the second set of switches
-now, and the function run at typical took 58 s against 53 s.
-
-The model bench adds about 5,500 CPU seconds over its four corners (1,874 to 2,144 CPU seconds a corner in the
-CI run of commit d054eda). The model fault (doc/model.rst) runs it again in a patched copy, 1,900 to 2,000 CPU
-seconds a corner in four ``signoff sim`` runs of the patched copy at once. The clean-clone CI run of commit
-f93c8d8, with the model bench, the 40 MS/s benches, the noise bench and the trim register's logic and flow
-benches, took 2,924 s of wall time (48.7 minutes), against the 30 minutes of this budget. The run of commit
-d054eda, with the model fault planted as well, took 4,087 s (68.1 minutes): 2,745 s for the macro's rows and
-1,314 s for its three faults, nearly all of it the model fault's four corners, which signoff ran two at a time
-(about 600 to 670 s of wall time each). signoff started the deck benches (sfdr, sfdr_high and the
-others) before the command benches, so the model bench and the 40 MS/s rows ran last, on cores that were
-already shared. The sfdr transients, the model bench's included, are two thirds of it, and one of them, at about 8
-minutes, is the shortest time that CI can take.
-
-The model bench runs six ngspice processes a corner, at most three at once. Two of them are the sfdr deck at full
-and half amplitude (each about 480 CPU seconds at typical), and the third slot takes the staircase (about 300),
-the noise deck (50), the gain deck (35) and the tracking deck (5). A corner took 436 to 534 s of wall time on
-the shared machine, with other runs beside it:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - CPU s
-     - Wall s
-   * - typ_1p20V_27C
-     - 1432
-     - 501
-   * - slow_1p08V_m40C
-     - 1332
-     - 462
-   * - slow_1p08V_125C
-     - 1240
-     - 436
-   * - fast_1p32V_125C
-     - 1462
-     - 534
-
-The half-amplitude transient shows the floor at the cost of a second sfdr run. A convergence pair would cost more,
-since the finer run (20 ps) takes 929 s against 500 s. No cheaper way to show the floor was found.
+That run took 3,163 s of wall time (52.7 minutes) and 23,909 s of user CPU time, against 4,087 s (68.1 minutes)
+for commit d054eda. The model fault now runs the model's block decks alone at one corner (about 130 CPU seconds,
+clean and patched, doc/model.rst) instead of the whole model bench at four corners (1,088 to 1,314 s of wall
+time), so the three faults took 173 s. The half-amplitude transient of the model bench is gone, but its staircase
+deck holds 1.4 us more of normal 20 MS/s periods for the static transfer, so a corner of the model bench still
+takes 1,429 to 1,620 CPU seconds alone (1,300 to 1,460 before, single signoff sim runs of the working tree). The
+re-balanced op-amp's drawn netlist is larger (110 merged devices against 88) and its second stage runs at 1.4 times
+the current, so one sfdr run at typical took 841 s alone against 500 s before. The run stays over the 30 minutes
+of this budget, and the overrun is kept in the pending row ci_time.
 
 Changed decks
 -------------

@@ -168,16 +168,16 @@ mode switches add about 10 fF at x and y. mode40 must be static while the macro 
 
 The 40 MS/s rows are the project's: the specification's 20 MS/s limits are carried over, with the settling read
 10 ns into the 11.5 ns hold phase. Their figures are in the table of results below. The mode does not settle to
-0.5 mV at slow process and -40 C or at fast process and 125 C, and its gain margin is below 10 dB at three
-corners (design notes, 40 MS/s mode).
+0.5 mV at slow process and -40 C, where the loop crosses over at about 124 MHz against the 230 MHz it would need
+(design notes, 40 MS/s mode and compensation switched by the mode).
 
 Results
 -------
 
-Every figure below comes from the clean-clone CI run of commit d054eda (``make test``, which runs ``signoff run``
-on each configuration in signoff/). That run ended SIGNOFF OPEN for bedsha: every row that failed is listed with
-its cause in signoff/pending (offset_trimmed_hot, model_agreement, gain_margin, settling_40msps and
-gain_margin_40msps), and the three planted faults were caught. The op-amp's and the DAC's own configurations ended
+Every figure below comes from the clean-clone CI run of commit 3741cec (``make test``, which runs ``signoff run``
+on each configuration in signoff/, 52 minutes 43 seconds of wall time). That run ended SIGNOFF OPEN for bedsha:
+every row that failed is listed with its cause in signoff/pending (settling_40msps and hold_noise), and the three
+planted faults were caught. The op-amp's and the DAC's own configurations ended
 SIGNOFF PASS. The macro's rows run the whole circuit at transistor level,
 with the op-amp and the trim DAC extracted from their layouts (capacitances, each multi-finger device merged back
 into one) and the other leaves as schematics with the top level's estimated wire loads. The rows of the op-amp's
@@ -196,7 +196,8 @@ read across the hold capacitors. The hold noise is the op-amp's output noise in 
 integrated from fs/4096 to 100 GHz, and the rppd resistors were checked to make noise in the same run
 (rppd_makes_noise).
 
-The figures come from the noise bench in the CI run of commit d054eda.
+The figures come from the noise bench in the CI run of commit 3741cec, with the op-amp and DAC extracted. The hold
+noise is split by device group from the per-device densities of the same analysis, which add up to its total.
 
 .. list-table::
    :header-rows: 1
@@ -208,33 +209,69 @@ The figures come from the noise bench in the CI run of commit d054eda.
      - slow 1.08 V 125 C
      - fast 1.32 V 125 C
    * - sampled noise, one side (uV rms)
-     - 80.4
+     - 80.3
      - 68.0
      - 88.6
-     - 95.7
+     - 95.6
    * - sampled noise, differential (uV rms)
-     - 113.5
+     - 113.4
      - 95.9
-     - 124.9
-     - 134.8
-   * - op-amp hold noise, differential (uV rms)
-     - 302.9
-     - 253.7
-     - 320.0
-     - 377.2
+     - 124.8
+     - 134.7
+   * - hold noise, differential (uV rms)
+     - 307.1
+     - 256.8
+     - 324.8
+     - 382.9
+   * - of it: input pair
+     - 85.6
+     - 70.9
+     - 89.9
+     - 105.3
+   * - of it: folding sources, both shares
+     - 169.0
+     - 141.2
+     - 177.2
+     - 207.7
+   * - of it: cascodes
+     - 114.3
+     - 99.6
+     - 114.9
+     - 129.4
+   * - of it: folding sinks
+     - 140.2
+     - 116.2
+     - 147.9
+     - 172.6
+   * - of it: second stage
+     - 150.2
+     - 123.3
+     - 159.8
+     - 190.8
+   * - of it: S3
+     - 43.2
+     - 39.0
+     - 50.4
+     - 56.7
+   * - of it: trim DAC
+     - 33.7
+     - 26.9
+     - 34.7
+     - 43.9
    * - total, differential (uV rms)
-     - 323.4
-     - 271.2
-     - 343.5
-     - 400.5
+     - 327.4
+     - 274.1
+     - 347.9
+     - 405.9
    * - rppd noise against an ideal resistor
      - 0.9996
      - 0.9996
      - 0.9996
      - 0.9996
 
-The hold noise is above the plan's 145 uV because the loop's gain peaks near 400 MHz, where its phase passes
--180 degrees with 7.5 to 8.9 dB of gain margin (design notes, hold noise above its budget).
+The hold noise is above the plan's 145 uV and the project's 245 uV row (signoff/pending). The folding sources and
+sinks carry 1.75 times the cascode current for the gain margin, at the overdrive that the 1.08 V stack allows, so
+their transconductance is 1.75 to 1.89 times the input pair's (design notes, hold noise).
 
 Behavioural model
 -----------------
@@ -246,7 +283,7 @@ slow tail, and the noise estimates as seeded Gaussian samples. The model bench t
 simulations at the same corner, takes its static transfer from levels held over normal 20 MS/s holds, and runs
 its own full-amplitude whole-macro transient to compare, whose non-harmonic bins give the transient's floor.
 
-The figures come from the model bench in the CI run of commit d054eda.
+The figures come from the model bench in the CI run of commit 3741cec.
 
 .. list-table::
    :header-rows: 1
@@ -258,51 +295,52 @@ The figures come from the model bench in the CI run of commit d054eda.
      - slow 1.08 V 125 C
      - fast 1.32 V 125 C
    * - model SFDR, 2.1875 MHz, no noise (dB)
-     - 105.6
-     - 107.3
-     - 96.9
-     - 89.1
+     - 107.2
+     - 106.0
+     - 88.5
+     - 89.0
    * - transistor SFDR, same input (dB)
-     - 110.6
-     - 107.5
-     - 98.8
-     - 101.8
+     - 106.8
+     - 105.2
+     - 88.5
+     - 89.1
    * - sfdr_error_db (at most 3)
-     - 5.04
-     - 0.20
-     - 1.91
-     - 12.72
+     - 0.41
+     - 0.79
+     - 0.02
+     - 0.03
    * - model HD3 (uV)
-     - 2.62
-     - 2.16
-     - 7.14
-     - 17.61
+     - 2.19
+     - 2.51
+     - 18.77
+     - 17.69
    * - transistor HD3 (uV)
-     - 0.24
-     - 2.11
-     - 5.73
-     - 4.07
+     - 2.30
+     - 2.75
+     - 18.81
+     - 17.62
    * - transistor largest spur, harmonic order
-     - 2
+     - 3
      - 3
      - 3
      - 3
    * - spur above the transient's floor (dB)
-     - 19.5
-     - 15.2
-     - 29.8
-     - 24.3
+     - 37.3
+     - 31.1
+     - 53.3
+     - 53.8
    * - model SNDR, 4096 samples, noise included (dB)
-     - 60.83
-     - 62.36
-     - 60.31
-     - 58.98
+     - 60.73
+     - 62.27
+     - 60.19
+     - 58.86
 
-sndr_model is met at every corner, with the least margin at fast and 125 C (58.98 dB), where the hold-noise
-estimate is largest. model_agreement misses at typical and at fast and 125 C, where the model's third harmonic is
-about eleven and four times the transistors' (doc/model.rst and signoff/pending). With the model fault planted in the same
-run (the op-amp's compensation capacitors at 0.62 of their area) the model's SNDR fell to 58.76, 60.58, 58.45 and
-56.52 dB at the four corners, and sndr_model failed at fast and 125 C, as it must.
+sndr_model and model_agreement are met at every corner, the agreement within 0.8 dB. The static third harmonic,
+read in levels held over normal 20 MS/s holds, sets the model's HD3 at both 125 C corners, where the op-amp's
+loop gain is lowest. The least SNDR margin is at fast and 125 C (58.86 dB), where the hold-noise estimate is
+largest. The transient's floor is taken from the non-harmonic bins of the same run. The model fault (the
+bootstrap's boost capacitor sized for 0.04 pF instead of 0.4 pF) takes the model's SNDR from the block decks
+alone at slow and 125 C under 58 dB (56.01 dB in a working-tree run), and the same CI run caught it.
 
 Drawn blocks and area
 ---------------------

@@ -281,9 +281,9 @@ Folding sources split (F1)
    M13/M14 second-stage loads   -0.001      -0.001     -0.004      -0.001     -0.002      -0.006
    ===========================  ==========  =========  ==========  =========  ==========  =========
 
-   Over the 20 fixed-seed samples of the trim bench at typical (signoff sim of trim, extracted op-amp and DAC)
-   the worst trimmed offset is now 0.559 mV at -40 C, 0.384 mV at 27 C and 0.802 mV at 125 C, against 1.54 mV
-   at 125 C before, and the worst pre-trim offset 3.32 mV.
+   Over the 20 fixed-seed samples of the trim bench at typical (CI run of 3741cec, op-amp and DAC extracted) the
+   worst trimmed offset is now 0.610 mV at -40 C, 0.345 mV at 27 C and 0.656 mV at 125 C, against 1.54 mV at
+   125 C before, and the worst pre-trim offset 3.59 mV against 6.16 mV.
 
 Mirror ratios of the split sources
    The CMFB1 share must carry exactly the folding current that the fixed share, the input pair and the sinks leave,
@@ -296,7 +296,7 @@ Mirror ratios of the split sources
    stayed within 2.87 to 2.96 times the CMFB1 reference current. The residue is 23 to 55 mV over the four corners
    on the drawn op-amp (first_stage_cm_residue_mv of the loop bench) and spreads 12 to 20 mV sigma over 20
    samples, so the second-stage current varies from part to part. The phase margin held at 58.0 degrees or more
-   at fast_1p32V_125C over those samples, and the supply power at fast_1p32V_125C rose to 4.78 mW (a stretch row).
+   at fast_1p32V_125C over those samples, and the supply power at fast_1p32V_125C rose to 4.86 mW (a stretch row, CI run of 3741cec).
 
 Gain margin (F3)
    With the drift removed at its cause, the NMOS cascode current could rise. Three sizings were recorded (scratch
@@ -323,8 +323,10 @@ Compensation switched by the mode (F7)
    A third of each Miller capacitor was put behind an NMOS switch that mode40 opens (C1s, Mcs1). In scratch AC runs
    of the 40 MS/s hold loop on the schematic it raised the crossover at slow and -40 C from 124 to 176 MHz, but the
    phase margin fell to 45.6 to 56.1 degrees against the 60 degrees that the 40 MS/s phase-margin row holds, so the
-   split was not kept. With the re-balanced first stage the 40 MS/s gain margin is 11.1 to 12.6 dB on the
-   extracted op-amp.
+   split was not kept. With the re-balanced first stage the 40 MS/s gain margin is 11.5 to 13.2 dB, and the
+   settling error at fast_1p32V_125C fell from 0.79 to 0.0095 mV, so the slow component there went with the gain
+   margin. At slow_1p08V_m40C it is 1.308 mV against 0.5 (CI run of 3741cec; 0.671 mV with the track-assigning
+   layout of the same netlist, 1.78 mV before the re-balance), where the loop crosses over at about 124 MHz.
 
 Second-stage CMFB integrator at 125 C (F8)
    The output common mode sat 4 to 5 mV low at 125 C on the nominal part, because the integrator's mirror diode
@@ -349,10 +351,10 @@ Operating point of the whole-macro decks (F9)
 Hold noise (F2)
    The noise bench now prints the hold noise by device group, integrated from the spectrum's per-device densities,
    since ngspice's own per-device integrals are wrong for the kit's OSDI devices. On the re-balanced op-amp the
-   hold noise is 307.8 uV at typical, 325.6 uV at slow_1p08V_125C and 386.3 uV at fast_1p32V_125C (.noise
-   estimates, drawn op-amp of the track-assigning layout), against 302.9 to 377.2 uV before. At slow and 125 C the
-   folding sources give 179 uV, the second stage 158, the sinks 148, the cascodes 116, the input pair 91, S3 50 and
-   the DAC 35 uV. The gain margin cut the peak above the crossover, but the sinks and sources now carry 1.75 times
+   hold noise is 307.1 uV at typical, 256.8 uV at slow_1p08V_m40C, 324.8 uV at slow_1p08V_125C and 382.9 uV at
+   fast_1p32V_125C (.noise estimates in the CI run of 3741cec, drawn op-amp), against 302.9 to 377.2 uV before. At
+   fast and 125 C the folding sources give 207.7 uV, the second stage 190.8, the sinks 172.6, the cascodes 129.4,
+   the input pair 105.3, S3 56.7 and the DAC 43.9 uV. The gain margin cut the peak above the crossover, but the sinks and sources now carry 1.75 times
    the cascode current at an overdrive that the 1.08 V stack limits to about 0.2 and 0.27 V, so gm5/gm1 and gm9/gm1
    are 1.75 to 1.89 instead of the 1.2 aimed at. Two more sizings were run (scratch .noise of the hold loop,
    schematic, typical and fast): Cc 20% larger gave 286 and 354 uV but a crossover of 96 MHz at slow and 125 C, and

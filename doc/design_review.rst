@@ -156,23 +156,26 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - major
      - The hold noise was 302.9 to 377.2 uV against the 145 uV budget.
      - The noise bench prints the hold noise by device group from the per-device spectra. The re-balance did not
-       lower it (307 to 386 uV), and a larger Cc or a weaker second stage lowered it by 4 to 8% only, at the cost of
-       the crossover or the phase margin (design notes).
+       lower it (256.8 to 382.9 uV in the CI run of 3741cec), and a larger Cc or a weaker second stage lowered it by
+       4 to 8% only, at the cost of the crossover or the phase margin (design notes).
      - Project row hold_noise (at most 245 uV), open in signoff/pending with its attempts.
    * - F3
      - major
      - The gain margin was 7.55 to 8.95 dB (6.73 dB at a crossing).
-     - The NMOS cascode current rose to 1.75 times with the sinks at their own bias (gm7/gm1 2.69 to 2.85), giving
-       9.57 to 11.07 dB on the extracted op-amp. Two larger sizings reached 12 dB and lost the phase margin at fast.
-     - Project row gain_margin, open in signoff/pending with three attempts.
+     - The NMOS cascode current rose to 1.75 times with the sinks at their own bias (gm7/gm1 2.69 to 2.85), and Cc
+       is 1.45 pF, giving 10.05 to 11.54 dB on the mirrored, extracted op-amp. Two larger sizings reached 12 dB and
+       lost the phase margin at fast (design notes, gain margin).
+     - Project row gain_margin at every corner.
    * - F4
      - major
      - The extracted op-amp was asymmetric (sp 99.6 against sn 127.6 fF), because the layout script put each net
        on the nearest free track.
-     - A redraw as mirror halves with explicit wiring is in progress and not yet in the build; the drawn op-amp
-       still comes from the track-assigning script, now with the re-balanced netlist.
-     - bedsha.pair_caps prints each differential pair's capacitance (tests with a symmetric pair and a 10% pair);
-       open in signoff/pending.
+     - The op-amp is redrawn as two mirror-image halves with explicit wiring and its common-centroid pairs on the
+       axis. The pairs now differ by 1.56% (fold), 0.53% (o1), 0.05% (sp, sn), 0.33% (out) and 0.80% (in). The
+       extracted SFDR is 106.72 dB at typical and 88.99 dB at fast against 107.68 and 92.67 dB with the schematic
+       op-amp, with the second harmonic at 0.21 uV (signoff sim of sfdr in the working tree).
+     - make merged runs bedsha.pair_caps, which fails over 2% (tests with a symmetric pair and a 10% pair in both
+       orders); the op-amp's configuration ends SIGNOFF PASS with its layout fault.
    * - F5
      - blocker
      - model_agreement was 5.04 dB at typical and 12.72 dB at fast, because the model's static transfer came from
@@ -190,7 +193,8 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - major
      - settling_40msps was 1.78 mV at slow and -40 C and 0.79 mV at fast.
      - A third of Cc switched out by mode40 cost the 40 MS/s phase margin (45.6 to 56.1 degrees against 60) and was
-       not kept. The re-balance took the 40 MS/s gain margin to 11.1 to 12.6 dB.
+       not kept. The re-balance took the 40 MS/s gain margin to 11.5 to 13.2 dB and the settling at fast to
+       0.0095 mV; slow and -40 C is left at 1.308 mV, limited by the crossover.
      - settling_40msps and gain_margin_40msps.
    * - F8
      - major

@@ -159,11 +159,10 @@ a value that is not a number, stops the bench.
 Results
 -------
 
-The figures below are model figures from ``signoff sim signoff/bedsha.toml model --corner NAME -j 1 --samples 0``
-on the working tree, not from CI, with the op-amp and the DAC extracted and the other leaves as schematics:
-typ_1p20V_27C at commit 03f58bd, the other corners at commit c35d909, which changed only the block check's
-failure line. The runs went one after the other while other simulations shared the machine's cores. Harmonics
-are in uV of the 0.5 V differential sine at 2.1875 MHz. The SNDR includes the .noise estimates.
+The figures below are model figures from the model bench in the clean-clone CI run of commit 3741cec, with the
+op-amp and the DAC extracted and the other leaves as schematics. Harmonics are in uV of the 0.5 V differential
+sine at 2.1875 MHz. The SNDR includes the .noise estimates. The CPU seconds are those of the bench's ngspice runs,
+which shared the cores with the rest of CI.
 
 .. list-table::
    :header-rows: 1
@@ -175,119 +174,108 @@ are in uV of the 0.5 V differential sine at 2.1875 MHz. The SNDR includes the .n
      - slow_1p08V_125C
      - fast_1p32V_125C
    * - SNDR, model with noise (dB)
-     - 60.83
-     - 62.36
-     - 60.31
-     - 58.97
+     - 60.73
+     - 62.27
+     - 60.19
+     - 58.86
    * - SFDR, model (dB)
-     - 110.37
-     - 110.48
-     - 99.11
-     - 100.85
+     - 107.16
+     - 105.99
+     - 88.50
+     - 89.02
    * - SFDR, transistors (dB)
-     - 110.63
-     - 107.48
-     - 98.81
-     - 101.78
+     - 106.75
+     - 105.20
+     - 88.48
+     - 89.05
    * - sfdr_error_db (dB)
-     - 0.27
-     - 3.00
-     - 0.30
-     - 0.92
+     - 0.41
+     - 0.79
+     - 0.02
+     - 0.03
    * - order of the transistors' largest spur
-     - 2
+     - 3
      - 3
      - 3
      - 3
    * - floor of the transient (uV)
-     - 0.0298
-     - 0.0794
-     - 0.0837
-     - 0.0200
+     - 0.0314
+     - 0.0767
+     - 0.0406
+     - 0.0358
    * - spur above the floor (dB)
-     - 33.9
-     - 28.5
-     - 36.7
-     - 46.2
+     - 37.3
+     - 31.1
+     - 53.3
+     - 53.8
    * - HD2, model / transistors (uV)
-     - 1.52 / 1.47
-     - 0.771 / 1.28
-     - 1.52 / 1.60
-     - 0.824 / 0.616
+     - 0.199 / 0.23
+     - 0.414 / 0.465
+     - 0.131 / 0.168
+     - 0.351 / 0.146
    * - HD3, model / transistors (uV)
-     - 0.335 / 0.242
-     - 1.50 / 2.11
-     - 5.54 / 5.73
-     - 4.53 / 4.07
+     - 2.19 / 2.3
+     - 2.51 / 2.75
+     - 18.8 / 18.8
+     - 17.7 / 17.6
    * - HD5, model / transistors (uV)
-     - 0.0366 / 0.065
-     - 0.0446 / 0.447
-     - 0.645 / 0.44
-     - 0.934 / 0.429
+     - 0.107 / 0.135
+     - 0.0858 / 0.0779
+     - 2.35 / 2.59
+     - 3.3 / 1.04
    * - HD3 of the static terms alone (uV)
-     - 0.113
-     - 1.17
-     - 5.71
-     - 4.18
+     - 2.23
+     - 1.91
+     - 18.4
+     - 18.4
    * - HD3 of tracking alone (uV)
      - 0.0736
      - 1.11
      - 0.555
      - 0.645
    * - HD3 of settling and tail alone (uV)
-     - 0.435
-     - 2.75
-     - 0.721
-     - 0.865
+     - 0.05
+     - 0.404
+     - 0.826
+     - 1.15
    * - SFDR, model at 9.0625 MHz (dB)
-     - 101.93
-     - 102.47
-     - 101.65
-     - 94.98
+     - 106.43
+     - 98.02
+     - 87.68
+     - 88.85
    * - HD3, model at 9.0625 MHz (uV)
-     - 1.16
-     - 2.99
-     - 3.84
-     - 8.91
+     - 2.38
+     - 6.28
+     - 20.6
+     - 18
    * - CPU of the ngspice runs (s)
-     - 1,446
-     - 1,620
-     - 1,504
-     - 1,429
-   * - wall time (s)
-     - 697
-     - 779
-     - 711
-     - 708
+     - 1,833
+     - 1,901
+     - 1,701
+     - 1,710
 
-sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.97 dB), where the hold-phase
-noise estimate is largest. model_agreement is met at typ_1p20V_27C, slow_1p08V_125C and fast_1p32V_125C, within
-1 dB, and missed at slow_1p08V_m40C by 0.002 dB (3.002 dB).
+sndr_model is met at every corner, with the least margin at fast_1p32V_125C (58.86 dB), where the hold-phase
+noise estimate is largest. model_agreement is met at every corner, within 0.41, 0.79, 0.02 and 0.03 dB.
 
-Where it is met, the static transfer from the held levels carries the transistors' spur. At slow_1p08V_125C and
-fast_1p32V_125C the static terms alone give 5.71 and 4.18 uV of third harmonic, against 5.73 and 4.07 uV for
-the transistors. At typ_1p20V_27C the spur is the second harmonic, which the model gives within 0.05 uV, and
-the transistors' third harmonic (0.24 uV) stays below it. Compared as phasors relative to the signal, from the
-same runs' records, the model's second harmonic lies within 5 and 12 degrees of the transistors' at typ_1p20V_27C and slow_1p08V_125C,
-with the tail setting its part in quadrature.
+The static transfer from the held levels carries the transistors' spur, which is the third harmonic at every
+corner of the re-balanced op-amp. At slow_1p08V_125C and fast_1p32V_125C the static terms alone give 18.45 and
+18.37 uV of third harmonic, against 18.81 and 17.62 uV for the transistors, as the op-amp's loop gain is lowest
+there. At typ_1p20V_27C and slow_1p08V_m40C the static terms give 2.24 and 1.91 uV against the transistors' 2.30
+and 2.75 uV, and tracking and the tail add the rest.
 
-At slow_1p08V_m40C the static terms give 1.17 uV of third harmonic with the sign of the transistors' 2.11 uV,
-tracking adds 1.11 uV in quadrature, and the step's part of the tail adds 2.63 uV in phase with the static part
-but of the opposite sign, so the model gives 1.50 uV. The stretched staircase's steps do not hold the tail in
-the state of a 20 MS/s sine at this corner (SR 293 V/us, t_d 3.8 ns, m 0.52). Refitted from the same run's
-waveforms over the smaller changes only (up to 0.4, 0.6 or 0.8 V), the tail moved the agreement between 1.3
-and 6.3 dB with the limit on the change, so no limit was adopted. The step's
-part read in normal periods, a level following a held level, would read the tail in the sine's own state.
+Working-tree runs on the op-amp before its re-balance (commits 03f58bd and c35d909, single ``signoff sim`` runs)
+gave 0.27, 3.002, 0.30 and 0.92 dB, the miss at slow_1p08V_m40C from the step's part of the tail, which the
+stretched staircase reads in another state than a 20 MS/s sine's (SR 293 V/us, t_d 3.8 ns, m 0.52). Refitting the
+tail over the smaller changes only moved that agreement between 1.3 and 6.3 dB, so no limit on the change was
+adopted. The step's part read in normal periods, a level following a held level, would read the tail in the
+sine's own state.
 
-At fast_1p32V_125C the tail and tracking put 1.5 uV of the model's third harmonic in quadrature, where the
-transistors show 0.3 uV, so the model's SFDR lies 0.92 dB under theirs.
+A corner took 1,701 to 1,901 CPU seconds in CI, which shared the cores with the other runs, and 1,429 to 1,620 s
+in the working-tree runs, against about 1,300 to 1,460 s in CI with the half-amplitude transient and the
+stretched staircase alone. The half-amplitude transient (3.4 us of the whole macro) is gone, and the staircase is
+1.4 us longer.
 
-The CPU time of a corner is 1,429 to 1,620 s, against about 1,300 to 1,460 s in CI with the half-amplitude
-transient and the stretched staircase alone. The half-amplitude transient (3.4 us of the whole macro) is gone,
-and the staircase is 1.4 us longer. The runs shared the cores with other work, which raises the CPU time of
-each.
-
-The parameters that the block decks gave:
+The parameters that the block decks gave in the working-tree runs on the op-amp before its re-balance:
 
 .. list-table::
    :header-rows: 1
