@@ -336,7 +336,7 @@ Second-stage CMFB integrator at 125 C (F8)
    also cut the spread, but the mirror's gate load put a sharp pole pair near 500 kHz into the first-stage CM loop
    (its phase swung 175 degrees between two points of the sweep) and the PMOS pair's load on the sense divider took
    the second-stage CMFB to 56 degrees, so the pair stays 16u by 2u. Over 20 samples at each of the four corners the
-   output common mode is at most 5.79 mV from 0.6 V, with a spread of 1.73 to 2.04 mV sigma against the 1.2 mV
+   output common mode is at most 5.25 mV from 0.6 V, with a spread of 1.80 to 1.95 mV sigma against the 1.2 mV
    aimed at.
 
 Operating point of the whole-macro decks (F9)

@@ -201,7 +201,7 @@ test or sign-off run that covers it. Runs are named by their signoff bench and c
      - The output common mode reached 10.50 mV at one crossing over 20 samples, and sat 4 to 5 mV low at 125 C on
        the nominal part.
      - The CMFB2 integrator's mirror at 2u by 16u keeps its diode above 4 Ut at 125 C, so the nominal error is at
-       most 1.25 mV; the spread stays at 1.7 to 2.0 mV sigma (design notes).
+       most 1.25 mV; the spread stays at 1.8 to 2.0 mV sigma, and the worst of 80 samples is 5.25 mV (design notes).
      - output_common_mode_mismatch over 20 samples at all four corners.
    * - F9
      - major
