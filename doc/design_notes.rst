@@ -232,7 +232,8 @@ Output common mode at fast and -40 C (crossing)
    make crossings ran the loop bench's DC point over 20 mismatch samples at five crossings (doc/crossings.txt).
    At fast_1p32V_m40C one sample left the output common mode 10.50 mV from 0.6 V, against 10 mV, with a spread of
    2.19 mV sigma against 1.22 at typical. The integrator pair of the second-stage CMFB (D6) still sets it. A larger
-   pair moves the drawn op-amp and its CMFB2 margin, so the case is open in signoff/pending.
+   pair moves the drawn op-amp and its CMFB2 margin, so the case was left open. On the re-balanced op-amp the same
+   crossing gives 4.58 mV at most over its 20 samples (second-stage CMFB integrator at 125 C, below).
 
 Hold noise above its budget
    The plan budgeted the op-amp's hold-phase output noise at 145 uV rms and the sampled noise at 112 uV rms. The
