@@ -185,6 +185,10 @@ and the DAC's own configurations run those blocks extracted and alone. Rows from
 source. Rows with a mismatch sample count give the worst of their samples. A figure marked missed is listed with
 its reason in signoff/pending, and the specification's limits are not eased for it.
 
+The start-up rows (startup_reference and startup_common_mode) start the macro with every node at 0 V and ramp
+its supply over 1 us. They are read 2 us after the end of the ramp, 3 us after it starts. Note that 2 us after
+the ramp starts the output common mode is not yet within 10 mV of 0.6 V at slow process and 1.08 V.
+
 .. include:: results.rst
 
 Noise

@@ -162,7 +162,7 @@ layout, in build/.
 | sfdr, sfdr_high | whole macro, 68 periods, 64 held samples read 22 ns into phi2 | sfdr_db, thd_db, sndr_db |
 | loop | op-amp in the hold loop with S3 closed, CH, wire loads and the 0.5 pF load; double injection at the op-amp inputs | pm_deg, ugb_mhz, gain_db, gain_margin_db, phase_crossover_mhz, DC point and dc_cm_error_mv; each op-amp device's Vds - Vdsat, sat_margin_min_mv, first_stage_cm_residue_mv, gm of M1, M5, M7 and M9 and their ratios |
 | cmloop | the same circuit, each CMFB loop broken at its pin pair | pm_first_deg, pm_second_deg |
-| startup | whole macro, 1 us supply ramp with the clock buffers on it | iref_ua, ocm_error_mv |
+| startup | whole macro from 0 V, 1 us supply ramp with the clock buffers on it, read 2 us after the ramp ends (3 us after it starts) | iref_ua, ocm_error_mv |
 | power | whole macro, 1 us at 20 MS/s with a full-scale sine | power_mw |
 | model | block decks for the model's parameters (bedsha/model_bench.py), a staircase deck whose levels are also held over normal 20 MS/s holds for the static transfer, the model, and the sfdr deck at full amplitude | sndr_db, model and transistor SFDR and harmonics, the transient's floor from its non-harmonic bins, sfdr_error_db |
 | trim | production trim procedure (bedsha/trim.py) on the whole macro with shorted inputs | offsets before and after trim at -40, 27 and 125 C, steps |
